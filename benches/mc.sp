@@ -19,8 +19,8 @@ Xpad rfin 0 pad_esd
 Vth thsrc 0 0.6
 Rth thsrc th 1k
 
-Xdut rfin out s2 s1 s0 b2 b1 b0 test zero trk strb th th th clo chi vdd 0 twiga
-Xlines s2 s1 s0 b2 b1 b0 test zero trk strb vdd 0 twiga_lines
+Xdut rfin out s2 s1 s0 b2 b1 b0 test zero trk az strb th th th clo chi vdd 0 twiga
+Xlines s2 s1 s0 b2 b1 b0 test zero trk az strb vdd 0 twiga_lines
 Xmix out vddm 0 mixer_load
 
 .control

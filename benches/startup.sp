@@ -1,4 +1,4 @@
-* TWIGA start-up bench: twiga_bias, twiga_pass and twiga_core wired as in the top, from supply ramps of 1 us and 100 us
+* TWIGA start-up bench: twiga_bias, twiga_pass, twiga_core and twiga_steer wired as in the top, from supply ramps of 1 us and 100 us
 * Every S and B line is tied low (top code) through sg13g2_buf_1 cells on the same supply, OUT carries the mixer-gate
 * fixture on its own supply, RFIN is terminated in 50 ohm. VICORE returns the core's VSS pin to ground and is the core
 * current meter. Each run writes time, supply and core current to startup_<ramp>.txt in the run folder, which
@@ -13,7 +13,8 @@ VDDM vddm 0 {vdd}
 
 Xbias vb1 vcas vbd vdd 0 twiga_bias
 Xpass rfin g out vb1 vdd 0 twiga_pass
-Xcore g out vcas s2 s1 s0 b2 b1 b0 vdd vss_core twiga_core
+Xcore g out vcas gl2 gl1 gl0 gd2 gd1 gd0 b2 b1 b0 vdd vss_core twiga_core
+Xsteer vcas gl2 gl1 gl0 gd2 gd1 gd0 s2 s1 s0 vdd vss_core twiga_steer
 VICORE vss_core 0 0
 
 * control lines tied low through buffers on the ramped supply

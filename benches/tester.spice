@@ -34,7 +34,7 @@ Rtest test_s test_in 50
 Vgain gain_s 0 0
 Rgain gain_s gain_in 50
 
-Xdut rfin out s2 s1 s0 b2 b1 b0 test zero trk strb thref thlo thhi clo chi vdd 0 twiga
+Xdut rfin out s2 s1 s0 b2 b1 b0 test zero trk az strb thref thlo thhi clo chi vdd 0 twiga
 Xmix out vddm 0 mixer_load
 
 * sequencer
@@ -43,9 +43,9 @@ Xmix out vddm 0 mixer_load
 .model sequencer d_cosim simulation="ivlng" sim_args=["twiga_ctrl.vvp"]
 Aseq_in [clk rst_n test_in gain_in gain_in clo chi] [d_clk d_rst_n d_test d_gain1 d_gain0 d_clo d_chi] to_logic
 Aseq [d_clk d_rst_n d_test d_gain1 d_gain0 d_clo d_chi]
-+ [d_s2 d_s1 d_s0 d_b2 d_b1 d_b0 d_zero d_trk d_strb d_pass d_fail1 d_fail0 d_done] sequencer
-Aseq_out [d_s2 d_s1 d_s0 d_b2 d_b1 d_b0 d_zero d_trk d_strb d_pass d_fail1 d_fail0 d_done]
-+ [q_s2 q_s1 q_s0 q_b2 q_b1 q_b0 q_zero q_trk q_strb pass fail1 fail0 done] to_line
++ [d_s2 d_s1 d_s0 d_b2 d_b1 d_b0 d_zero d_trk d_az d_strb d_pass d_fail1 d_fail0 d_done] sequencer
+Aseq_out [d_s2 d_s1 d_s0 d_b2 d_b1 d_b0 d_zero d_trk d_az d_strb d_pass d_fail1 d_fail0 d_done]
++ [q_s2 q_s1 q_s0 q_b2 q_b1 q_b0 q_zero q_trk q_az q_strb pass fail1 fail0 done] to_line
 
 * every line into TWIGA through a kit buffer; the deck adds S0
 XS2 s2 q_s2 vdd 0 sg13g2_buf_1
@@ -55,6 +55,7 @@ XB1 b1 q_b1 vdd 0 sg13g2_buf_1
 XB0 b0 q_b0 vdd 0 sg13g2_buf_1
 XZERO zero q_zero vdd 0 sg13g2_buf_1
 XTRK trk q_trk vdd 0 sg13g2_buf_1
+XAZ az q_az vdd 0 sg13g2_buf_1
 XSTRB strb q_strb vdd 0 sg13g2_buf_1
 XTEST test test_in vdd 0 sg13g2_buf_1
 

@@ -19,6 +19,7 @@ module twiga_ctrl #(
     output logic [2:0] b,
     output logic       zero,
     output logic       trk,
+    output logic       az,
     output logic       strb,
     output logic       pass,
     output logic [1:0] fail_code,
@@ -54,7 +55,7 @@ module twiga_ctrl #(
     logic        failed, failed_n;   // a code has failed
 
     logic [2:0]  s_n, b_n;
-    logic        zero_n, trk_n, strb_n, pass_n, done_n;
+    logic        zero_n, trk_n, az_n, strb_n, pass_n, done_n;
     logic [1:0]  fail_code_n;
 
     wire         test_on = test_sync[1];
@@ -70,6 +71,7 @@ module twiga_ctrl #(
         b_n         = b;
         zero_n      = 1'b0;
         trk_n       = 1'b0;
+        az_n        = 1'b0;
         strb_n      = 1'b0;
         pass_n      = pass;
         fail_code_n = fail_code;
@@ -99,12 +101,14 @@ module twiga_ctrl #(
                     b_n         = therm(2'd0);
                     zero_n      = 1'b1;
                     trk_n       = 1'b1;
+                    az_n        = 1'b1;
                 end
                 TRACK: begin
                     if (cnt != '0) begin
                         cnt_n  = cnt - 1'b1;
                         zero_n = (code == 2'd0);
                         trk_n  = 1'b1;
+                        az_n   = (cnt != CW'(1));  // auto-zero ends a clock before the hold
                     end else begin
                         state_n = HOLD;
                         zero_n  = (code == 2'd0);
@@ -143,6 +147,7 @@ module twiga_ctrl #(
                         code_n  = code + 2'd1;
                         b_n     = therm(code);
                         trk_n   = 1'b1;
+                        az_n    = 1'b1;
                     end
                 end
                 FINISH: begin
@@ -166,6 +171,7 @@ module twiga_ctrl #(
             b         <= 3'b000;
             zero      <= 1'b0;
             trk       <= 1'b0;
+            az        <= 1'b0;
             strb      <= 1'b0;
             pass      <= 1'b0;
             fail_code <= 2'd0;
@@ -180,6 +186,7 @@ module twiga_ctrl #(
             b         <= b_n;
             zero      <= zero_n;
             trk       <= trk_n;
+            az        <= az_n;
             strb      <= strb_n;
             pass      <= pass_n;
             fail_code <= fail_code_n;

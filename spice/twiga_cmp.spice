@@ -1,6 +1,6 @@
 * twiga_cmp: PMOS-input StrongARM latch with NOR output latch
 
-.subckt twiga_cmp INP INN CLK OUTP OUTN VDD VSS
+.subckt twiga_cmp INP INN CLK AZ OUTP OUTN VDD VSS
 
 * clock inverter
 XCKN CKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives six reset gates and the tail

@@ -1,7 +1,7 @@
-* twiga_core: common-source M1, steered cascode, feedback CF with co-switched bank
+* twiga_core: common-source M1, steered cascode, feedback CF with co-switched bank (the drawn core)
 .include twiga_params.spice
 
-.subckt twiga_core G OUT VCAS S2 S1 S0 B2 B1 B0 VDD VSS
+.subckt twiga_core G OUT VCAS GL2 GL1 GL0 GD2 GD1 GD0 B2 B1 B0 VDD VSS
 
 * input device
 XM1 X G VSS VSS sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng} as={m1_as} ad={m1_ad} ps={m1_ps} pd={m1_pd}  $ ft*gm/ID peak, gm set by make size
@@ -12,31 +12,14 @@ XCON OUT VCAS X VSS sg13_lv_nmos w={cason_w} l={cas_l} ng={cason_ng} as={cason_a
 * steered segment 0 (S0)
 XCL0 OUT GL0 X VSS sg13_lv_nmos w={cas0_w} l={cas_l} ng={cas0_ng} as={cas0_as} ad={cas0_ad} ps={cas0_ps} pd={cas0_pd}  $ step 3 to 2 share
 XCD0 VDD GD0 X VSS sg13_lv_nmos w={cas0_w} l={cas_l} ng={cas0_ng} as={cas0_as} ad={cas0_ad} ps={cas0_ps} pd={cas0_pd}  $ same as load side, so X sees one width
-XDL0 GL0 S0 VCAS VSS S0N VDD twiga_core_driver
-XCG0 GL0 VSS cap_cmim w={cdec_w} l={cdec_w}  $ holds the cascode gate at RF
-XCH0 GD0 VSS cap_cmim w={cdec_w} l={cdec_w}  $ holds the cascode gate at RF
 
 * steered segment 1 (S1)
 XCL1 OUT GL1 X VSS sg13_lv_nmos w={cas1_w} l={cas_l} ng={cas1_ng} as={cas1_as} ad={cas1_ad} ps={cas1_ps} pd={cas1_pd}  $ step 2 to 1 share
 XCD1 VDD GD1 X VSS sg13_lv_nmos w={cas1_w} l={cas_l} ng={cas1_ng} as={cas1_as} ad={cas1_ad} ps={cas1_ps} pd={cas1_pd}  $ same as load side
-XDL1 GL1 S1 VCAS VSS S1N VDD twiga_core_driver
-XCG1 GL1 VSS cap_cmim w={cdec_w} l={cdec_w}  $ holds the cascode gate at RF
-XCH1 GD1 VSS cap_cmim w={cdec_w} l={cdec_w}  $ holds the cascode gate at RF
 
 * steered segment 2 (S2)
 XCL2 OUT GL2 X VSS sg13_lv_nmos w={cas2_w} l={cas_l} ng={cas2_ng} as={cas2_as} ad={cas2_ad} ps={cas2_ps} pd={cas2_pd}  $ step 1 to 0 share
 XCD2 VDD GD2 X VSS sg13_lv_nmos w={cas2_w} l={cas_l} ng={cas2_ng} as={cas2_as} ad={cas2_ad} ps={cas2_ps} pd={cas2_pd}  $ same as load side
-XDL2 GL2 S2 VCAS VSS S2N VDD twiga_core_driver
-XCG2 GL2 VSS cap_cmim w={cdec_w} l={cdec_w}  $ holds the cascode gate at RF
-XCH2 GD2 VSS cap_cmim w={cdec_w} l={cdec_w}  $ holds the cascode gate at RF
-
-* dump-side gates, driven from the inverted lines
-XDD0 GD0 S0N VCAS VSS twiga_core_rail
-XDD1 GD1 S1N VCAS VSS twiga_core_rail
-XDD2 GD2 S2N VCAS VSS twiga_core_rail
-
-* cascode bias decoupling
-XCVC VCAS VSS cap_cmim w={cdec_w} l={cdec_w}  $ switching charge of the drivers
 
 * feedback capacitor
 XCF OUT G cap_cmim w={cf_w} l={cf_w}  $ sets Re(Zin) at the top code
@@ -63,23 +46,4 @@ XRB2 NB2 VSS VSS rhigh w=0.5u l={rbank_l}
 * damping branch
 XRFB OUT NF VSS rppd w={rfb_w} l={rfb_l}  $ Re part that keeps mu above 1 near 1.5 GHz
 XCDC NF G cap_cmim w={cdc_w} l={cdc_w}  $ DC block, well below RFB at 7 GHz
-
-* wire estimates
-XWG G VSS cparasitic c={cw_gate}
-XWX X VSS cparasitic c={cw_x}
-XWO OUT VSS cparasitic c={cw_out}
 .ends twiga_core
-
-* cascode gate driver on the VCAS rail, with the inverted line for the dump side
-.subckt twiga_core_driver GATE S VCAS VSS SN VDD
-XN GATE S VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pulls the gate off
-XP GATE S VCAS VCAS sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ passes VCAS
-XNI SN S VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ line inverter
-XPI SN S VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends twiga_core_driver
-
-* plain VCAS-rail inverter for the dump gates
-.subckt twiga_core_rail GATE IN VCAS VSS
-XN GATE IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pulls the gate off
-XP GATE IN VCAS VCAS sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ passes VCAS
-.ends twiga_core_rail

@@ -72,7 +72,7 @@ VDDM vddm 0 1.2
 Vin rfin 0 dc 0 ac 1
 Vth th 0 0.6
 Xpad rfin 0 pad_esd
-Xtop rfin out 0 0 0 0 0 0 0 0 0 0 th th th clo chi vdd 0 twiga
+Xtop rfin out 0 0 0 0 0 0 0 0 0 0 0 th th th clo chi vdd 0 twiga
 Xmix out vddm 0 mixer_load
 .control
 set num_threads=1
@@ -91,7 +91,7 @@ echo "gain = $&ar $&ai"
 .endc
 .end
 """
-BLOCK_FILES = ("twiga", "twiga_core", "twiga_pass", "twiga_bias", "twiga_det", "twiga_cmp")
+BLOCK_FILES = ("twiga", "twiga_core", "twiga_steer", "twiga_pass", "twiga_bias", "twiga_det", "twiga_cmp")
 
 
 def measure_core(params_text, keep_dir=None):
