@@ -9,6 +9,9 @@ XM1 X G VSS VSS sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng} as={m1_as} ad={m1_ad} 
 * always-on cascode segment
 XCON OUT VCAS X VSS sg13_lv_nmos w={cason_w} l={cas_l} ng={cason_ng} as={cason_as} ad={cason_ad} ps={cason_ps} pd={cason_pd}  $ share left at code 0
 
+* row-end dummies of the cascode row, held off; each end finger's outer junction is unshared
+XDUM X VSS X VSS sg13_lv_nmos w={2*cas_wf} l={cas_l} ng=2 as={2*cas_wf*0.3u} ad={2*cas_wf*0.3u} ps={4*cas_wf+1.2u} pd={4*cas_wf+1.2u}
+
 * steered segment 0 (S0)
 XCL0 OUT GL0 X VSS sg13_lv_nmos w={cas0_w} l={cas_l} ng={cas0_ng} as={cas0_as} ad={cas0_ad} ps={cas0_ps} pd={cas0_pd}  $ step 3 to 2 share
 XCD0 VDD GD0 X VSS sg13_lv_nmos w={cas0_w} l={cas_l} ng={cas0_ng} as={cas0_as} ad={cas0_ad} ps={cas0_ps} pd={cas0_pd}  $ same as load side, so X sees one width
