@@ -185,7 +185,7 @@ def draw(p, devices):
     row_end = columns[-1] + 0.15
 
     # source strips down to the X bus, drains onto the OUT and VDD tracks
-    track = {"OUT": (0.05, 0.40), "VDD": (wf - 0.40, wf - 0.05)}
+    track = {"OUT": (0.05, 0.29), "VDD": (wf - 0.29, wf - 0.05)}
     for x, net in zip(columns, sd):
         if net == "X":
             box(m1, x - STRIP / 2, -0.9, x + STRIP / 2, 0)
@@ -254,7 +254,7 @@ def draw(p, devices):
     for x in (x1 - 1.2, m1_cols[-1] + 1.05):
         box(m1, x, tie2[0] + 0.1, x + 0.3, tie_y[1] - 0.1)
 
-    # capacitor row: bank tops on OUT left of CF, bank bottoms on G right of CF
+    # capacitor row: OUT plates left of CF, G plates right of it; every bottom plate off G and OUT
     sizes = {f"BA{k}": p[f"bank{k}_w"] * 1e6 for k in range(3)}
     sizes.update({f"BB{k}": p[f"bank{k}_w"] * 1e6 for k in range(3)})
     sizes["CF"] = p["cf_w"] * 1e6
@@ -277,13 +277,14 @@ def draw(p, devices):
     box(METAL[6], out_x[0] - TM1_PAD / 2, cap_top - 1.7, out_x[-1] + TM1_PAD / 2, sum(track["OUT"]) / 2 + TM1_PAD / 2)
     box(METAL[6], edge("BA2")[0] + 0.005, cap_top - 1.7, edge("CF")[1] - 0.005, cap_top - 0.005)
 
-    # G: stacks on the lower gate bar, Metal5 down to the bottom plates of CF and the bank units
+    # G: stacks on the lower gate bar, Metal5 down to CF, TopMetal1 across the bank and CDC top plates
     g_y = bottom - 0.35
     for x in (mid - 0.8, mid + 0.8):
         stack(x, g_y, 1, 5)
     box(m5, mid - 1.0, cap_top + 0.6, mid + 1.0, g_y + PAD / 2)
-    box(m5, edge("CF")[0] - 0.6, cap_top - 2.2, edge("BB2")[1] + 0.6, cap_top + 0.6)
     label("G", 5, mid, cap_top + 0.3)
+    g_bar = cap_top + 1.8
+    stack(mid, g_bar + TM1_PAD / 2, 5, 6)
 
     # bank units: switch and two rhigh returns under each BB plate
     res_len = p["rbank_l"] * 1e6
@@ -317,16 +318,17 @@ def draw(p, devices):
         box(m2, xna - 0.2, res_top + 0.2 - 0.5, xna + 0.2, line_y[k] + 0.2)
         core.square(VIA[1], xna, (sw_top + sw_bottom) / 2, VIA_SIZE)
 
-        # NB: outer strips joined below, top plate tab and Metal4 down to it
+        # NB: outer strips joined below, bottom plate tab and Metal4 down to them; top plate on G
         nb_y = sw_bottom - 0.6
         for x in (cols[0], cols[-1]):
             box(m1, x - STRIP / 2, nb_y, x + STRIP / 2, sw_bottom)
         box(m1, cols[0] - STRIP / 2, nb_y - 0.3, xb + 0.55, nb_y)
         wb = sizes[f"BB{k}"]
-        box(METAL[6], xb - TM1_PAD / 2, cap_top - wb - 2.6, xb + TM1_PAD / 2, cap_top - wb / 2)
-        stack(xb, cap_top - wb - 2.0, 4, 6)
-        box(METAL[4], xb - 0.2, nb_y - 0.35, xb + 0.2, cap_top - wb - 1.8)
+        box(m5, xb - 0.31, cap_top - wb - 1.3, xb + 0.31, cap_top - wb)
+        stack(xb, cap_top - wb - 1.0, 4, 5)
+        box(METAL[4], xb - 0.2, nb_y - 0.35, xb + 0.2, cap_top - wb - 0.8)
         stack(xb, nb_y - 0.15, 1, 4)
+        box(METAL[6], xb - TM1_PAD / 2, cap_top - wb / 2, xb + TM1_PAD / 2, g_bar)
 
         # rhigh returns: NA on the left, NB on the right, both to the tie strip
         for x, net in ((xna - 0.25, "NA"), (xb + 0.05, "NB")):
@@ -341,7 +343,7 @@ def draw(p, devices):
     for y in (sum(tie2) / 2, sum(tie3) / 2):
         core.square(VIA[1], mid - 4.5, y, VIA_SIZE)
 
-    # damping branch: RFB right of the row, OUT at its top, CDC's top plate at its foot
+    # damping branch: RFB right of the row, OUT at its top, CDC's bottom plate at its foot
     rfb_len = p["rfb_l"] * 1e6
     xr = row_end + 3.0
     yr = 2.01 - 0.43 - rfb_len
@@ -352,9 +354,10 @@ def draw(p, devices):
     cdc = p["cdc_w"] * 1e6
     cdc_x = max(edge("BB2")[1] + CAP_GAP + 0.6, xr + 0.25 - cdc / 2)
     core.place("cap_cdc", cdc_x, cap_top - cdc)
-    stack(xr + 0.25, yr - 0.28, 1, 6)
-    box(METAL[6], xr + 0.25 - TM1_PAD / 2, cap_top - 1.0, xr + 0.25 + TM1_PAD / 2, yr - 0.28)
-    box(m5, edge("BB2")[1], cap_top - 2.2, cdc_x + 0.6, cap_top + 0.6)
+    stack(xr + 0.25, yr - 0.28, 1, 5)
+    box(m5, xr + 0.25 - 0.31, cap_top, xr + 0.25 + 0.31, yr - 0.28)
+    box(METAL[6], mid - TM1_PAD / 2, g_bar, cdc_x + 2.5, g_bar + TM1_PAD)
+    box(METAL[6], cdc_x + 0.8, cap_top - 2.0, cdc_x + 2.5, g_bar)
     return core.cell
 
 

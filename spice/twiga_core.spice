@@ -30,23 +30,23 @@ XCF OUT G cap_cmim w={cf_w} l={cf_w}  $ sets Re(Zin) at the top code
 * co-switched bank: capacitor, switch, capacitor
 XBA0 OUT NA0 cap_cmim w={bank0_w} l={bank0_w}  $ unit 0, series pair gives half
 XBS0 NA0 B0 NB0 VSS sg13_lv_nmos w={sw_w} l=0.13u ng={sw_ng} as={sw_as} ad={sw_ad} ps={sw_ps} pd={sw_pd}  $ Ron well below 1/(omega Cbank)
-XBB0 NB0 G cap_cmim w={bank0_w} l={bank0_w}
+XBB0 G NB0 cap_cmim w={bank0_w} l={bank0_w}  $ top plate on G, bottom plate on the switch side
 XRA0 NA0 VSS VSS rhigh w=0.5u l={rbank_l}  $ returns the switch to VSS, full VDD drive
 XRB0 NB0 VSS VSS rhigh w=0.5u l={rbank_l}
 
 XBA1 OUT NA1 cap_cmim w={bank1_w} l={bank1_w}  $ unit 1
 XBS1 NA1 B1 NB1 VSS sg13_lv_nmos w={sw_w} l=0.13u ng={sw_ng} as={sw_as} ad={sw_ad} ps={sw_ps} pd={sw_pd}
-XBB1 NB1 G cap_cmim w={bank1_w} l={bank1_w}
+XBB1 G NB1 cap_cmim w={bank1_w} l={bank1_w}
 XRA1 NA1 VSS VSS rhigh w=0.5u l={rbank_l}
 XRB1 NB1 VSS VSS rhigh w=0.5u l={rbank_l}
 
 XBA2 OUT NA2 cap_cmim w={bank2_w} l={bank2_w}  $ unit 2
 XBS2 NA2 B2 NB2 VSS sg13_lv_nmos w={sw_w} l=0.13u ng={sw_ng} as={sw_as} ad={sw_ad} ps={sw_ps} pd={sw_pd}
-XBB2 NB2 G cap_cmim w={bank2_w} l={bank2_w}
+XBB2 G NB2 cap_cmim w={bank2_w} l={bank2_w}
 XRA2 NA2 VSS VSS rhigh w=0.5u l={rbank_l}
 XRB2 NB2 VSS VSS rhigh w=0.5u l={rbank_l}
 
 * damping branch
 XRFB OUT NF VSS rppd w={rfb_w} l={rfb_l}  $ Re part that keeps mu above 1 near 1.5 GHz
-XCDC NF G cap_cmim w={cdc_w} l={cdc_w}  $ DC block, well below RFB at 7 GHz
+XCDC G NF cap_cmim w={cdc_w} l={cdc_w}  $ DC block, well below RFB at 7 GHz; top plate on G, so its Metal5 plate loads NF
 .ends twiga_core
