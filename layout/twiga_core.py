@@ -219,7 +219,7 @@ def draw(p, devices):
     core.ptap(-1.2, tie_y[0], row_end + 1.2, tie_y[1])
     label("VSS", 1, -0.95, -1.7)
 
-    # input device M1: one row, gate contacted at both ends and closed into a ring
+    # input device M1: one row, gate contacted at both ends, the two bars joined on Metal5
     m1_ng, m1_w = int(p["m1_ng"]), p["m1_wf"] * 1e6
     m1_width = 2 * 0.15 + m1_ng * PITCH
     x1 = snap(columns[len(columns) // 2] - m1_width / 2)
@@ -232,8 +232,6 @@ def draw(p, devices):
     left, right = x1 - 0.6, m1_cols[-1] + 0.6 + 0.15
     box(m1, left, top + 0.20, right, top + 0.50)
     box(m1, left, bottom - 0.50, right, bottom - 0.20)
-    box(m1, left, bottom - 0.50, left + 0.3, top + 0.50)
-    box(m1, right - 0.3, bottom - 0.50, right, top + 0.50)
     x_track, vss_track = (top - 1.75, top - 0.3), (bottom + 0.3, bottom + 1.75)
     for i, x in enumerate(m1_cols):
         y0, y1 = vss_track if i % 2 == 0 else x_track
@@ -277,14 +275,18 @@ def draw(p, devices):
     box(METAL[6], out_x[0] - TM1_PAD / 2, cap_top - 1.7, out_x[-1] + TM1_PAD / 2, sum(track["OUT"]) / 2 + TM1_PAD / 2)
     box(METAL[6], edge("BA2")[0] + 0.005, cap_top - 1.7, edge("CF")[1] - 0.005, cap_top - 0.005)
 
-    # G: stacks on the lower gate bar, Metal5 down to CF, TopMetal1 across the bank and CDC top plates
+    # G: Metal5 from both gate bars down to CF, then along the row to the bank and CDC top plates.
+    # A Metal1 ring round M1 costs 2 fF of the G budget, so the bars meet on Metal5.
     g_y = bottom - 0.35
-    for x in (mid - 0.8, mid + 0.8):
+    for x in (mid - 0.8, mid + 0.8, mid + 2.0):
         stack(x, g_y, 1, 5)
+    stack(mid + 2.0, top + 0.35, 1, 5)
+    box(m5, mid + 1.7, g_y, mid + 2.3, top + 0.35)
+    box(m5, mid, g_y - 0.2, mid + 2.3, g_y + 0.2)
     box(m5, mid - 1.0, cap_top + 0.6, mid + 1.0, g_y + PAD / 2)
     label("G", 5, mid, cap_top + 0.3)
-    g_bar = cap_top + 1.8
-    stack(mid, g_bar + TM1_PAD / 2, 5, 6)
+    g_line = cap_top + 1.5
+    box(m5, mid, g_line - M5_PAD / 2, edge("BB2")[1] + CAP_GAP + 2.6, g_line + M5_PAD / 2)
 
     # bank units: switch and two rhigh returns under each BB plate
     res_len = p["rbank_l"] * 1e6
@@ -328,7 +330,8 @@ def draw(p, devices):
         stack(xb, cap_top - wb - 1.0, 4, 5)
         box(METAL[4], xb - 0.2, nb_y - 0.35, xb + 0.2, cap_top - wb - 0.8)
         stack(xb, nb_y - 0.15, 1, 4)
-        box(METAL[6], xb - TM1_PAD / 2, cap_top - wb / 2, xb + TM1_PAD / 2, g_bar)
+        box(METAL[6], xb - TM1_PAD / 2, cap_top - wb / 2, xb + TM1_PAD / 2, g_line)
+        stack(xb, g_line, 5, 6)
 
         # rhigh returns: NA on the left, NB on the right, both to the tie strip
         for x, net in ((xna - 0.25, "NA"), (xb + 0.05, "NB")):
@@ -356,8 +359,9 @@ def draw(p, devices):
     core.place("cap_cdc", cdc_x, cap_top - cdc)
     stack(xr + 0.25, yr - 0.28, 1, 5)
     box(m5, xr + 0.25 - 0.31, cap_top, xr + 0.25 + 0.31, yr - 0.28)
-    box(METAL[6], mid - TM1_PAD / 2, g_bar, cdc_x + 2.5, g_bar + TM1_PAD)
-    box(METAL[6], cdc_x + 0.8, cap_top - 2.0, cdc_x + 2.5, g_bar)
+    box(m5, edge("BB2")[1], g_line - M5_PAD / 2, cdc_x + 2.0, g_line + M5_PAD / 2)
+    box(METAL[6], cdc_x + 0.5, cap_top - 2.0, cdc_x + 2.14, g_line)
+    stack(cdc_x + 1.32, g_line, 5, 6)
     return core.cell
 
 
