@@ -21,10 +21,11 @@ at_args := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 run_tag := $(bench_corner)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
 LUTS := build/luts/sg13_lv_nmos.npz
+CORE_GDS := build/gds/twiga_core.gds
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params bench mc testmode plots check test signoff clean
+.PHONY: all luts size params layout rules layout-png bench mc testmode plots check test signoff clean
 
 all: params
 
@@ -45,6 +46,19 @@ $(BUILT_PARAMS): $(LUTS) twiga/size.py twiga/size_bias.py twiga/size_det.py twig
 
 size: $(BUILT_PARAMS)
 	cp $(BUILT_PARAMS) $(PARAMS)
+
+# the drawn core, from the committed sizes; the kit's PCells run inside
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/twiga_core.py layout/devices.py $(PARAMS)
+	$(PYTHON) layout/twiga_core.py --output $@
+
+# LU.b and the wide-line spacing, measured on the built core
+rules: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS) --need Activ pSD Metal1 Metal2 Metal5
+
+layout-png: $(CORE_GDS)
+	$(PYTHON) layout/plot.py $(CORE_GDS) doc/twiga_core_layout.png
 
 # one corner of the short benches, recorded under runs/; pipefail keeps a failed run failing through tee
 bench:
@@ -70,10 +84,10 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: params
+signoff: params layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test layout rules signoff
 
 clean:
 	rm -rf build
