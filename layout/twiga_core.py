@@ -92,8 +92,8 @@ class Core:
         self.box(SUBSTRATE, x0, y0, x1, y1)
         columns = int((x1 - x0 - 0.16 + CONT_SPACE) / (CONT_SIZE + CONT_SPACE))
         rows = int((y1 - y0 - 0.16 + CONT_SPACE) / (CONT_SIZE + CONT_SPACE))
-        sx = x0 + (x1 - x0 - columns * 0.34 + 0.18) / 2
-        sy = y0 + (y1 - y0 - rows * 0.34 + 0.18) / 2
+        sx = snap(x0 + (x1 - x0 - columns * 0.34 + 0.18) / 2)
+        sy = snap(y0 + (y1 - y0 - rows * 0.34 + 0.18) / 2)
         for i in range(columns):
             for j in range(rows):
                 self.box(CONT, sx + i * 0.34, sy + j * 0.34, sx + i * 0.34 + 0.16, sy + j * 0.34 + 0.16)
@@ -105,7 +105,7 @@ class Core:
         columns = [x0 + CONT_IN_ACTIV + CONT_SIZE / 2 + i * PITCH for i in range(count + 1)]
         self.box(ACTIV, x0, y0, columns[-1] + CONT_SIZE / 2 + CONT_IN_ACTIV, y0 + width)
         contacts = int((width - 2 * CONT_IN_ACTIV + CONT_SPACE) / (CONT_SIZE + CONT_SPACE) + 1e-3)
-        first = y0 + (width - contacts * CONT_SIZE - (contacts - 1) * CONT_SPACE) / 2
+        first = snap(y0 + (width - contacts * CONT_SIZE - (contacts - 1) * CONT_SPACE) / 2)
         for x in columns:
             for j in range(contacts):
                 y = first + j * (CONT_SIZE + CONT_SPACE)
@@ -173,6 +173,9 @@ def draw(p, devices):
     load = spread({"VCAS": int(p["cason_ng"]), "GL0": int(p["cas0_ng"]), "GL1": int(p["cas1_ng"]),
                    "GL2": int(p["cas2_ng"])})
     dump = spread({"GD0": int(p["cas0_ng"]), "GD1": int(p["cas1_ng"]), "GD2": int(p["cas2_ng"])})
+    if len(load) % 2 or len(dump) % 2:
+        raise SystemExit(f"twiga_core: {len(load)} load and {len(dump)} dump fingers; "
+                         "each drain strip serves two fingers, so both counts must be even")
     drains = spread({"OUT": len(load) // 2, "VDD": len(dump) // 2})
     gates, sd = ["VSS"], ["X", "X"]
     for drain in drains:

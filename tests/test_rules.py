@@ -154,3 +154,12 @@ def test_built_core_passes(tmp_path, capsys):
     assert core.main(["--output", str(path)]) == 0
     code, out = run(path, capsys, "--need", "Activ", "pSD", "Metal1", "Metal2", "Metal5")
     assert code == 0, out
+
+
+def test_core_script_refuses_params_without_a_size(tmp_path, capsys):
+    core = module("twiga_core")
+    params = tmp_path / "params.spice"
+    params.write_text(".param m1_ng=14\n")
+    assert core.main(["--params", str(params), "--output", str(tmp_path / "core.gds")]) == 1
+    assert "has no" in capsys.readouterr().err
+    assert not (tmp_path / "core.gds").exists()

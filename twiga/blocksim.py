@@ -74,6 +74,10 @@ Vth th 0 0.6
 Xpad rfin 0 pad_esd
 Xtop rfin out 0 0 0 0 0 0 0 0 0 0 0 th th th clo chi vdd 0 twiga
 Xmix out vddm 0 mixer_load
+* the drawn core's wiring, which its schematic does not hold
+Xwg xtop.g 0 cparasitic c={{cw_gate}}
+Xwx xtop.xcore.x 0 cparasitic c={{cw_x}}
+Xwo out 0 cparasitic c={{cw_out}}
 .control
 set num_threads=1
 op

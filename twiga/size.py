@@ -59,7 +59,9 @@ RBANK_L = 7.5e-6                  # rhigh 0.5 um wide, about 24 kohm
 RBANK = 24e3
 RD_W = 4e-6
 RFB_W = 0.5e-6
-WIRE = dict(cw_gate=5e-15, cw_x=5e-15, cw_out=10e-15, cw_in=5e-15)
+# wiring of the drawn core from its extraction, to VSS and to nets held at AC ground, rounded up;
+# RFIN keeps its estimate because the pad side is not drawn
+WIRE = dict(cw_gate=12e-15, cw_x=36e-15, cw_out=23e-15, cw_in=5e-15)
 DETECTOR_LOAD = 5e-15             # detector follower and low-pass at OUT
 PAD = 60e-15
 MIXER = (0.5e-12, 10e3)            # coupling and bias resistor of the next stage
@@ -234,6 +236,10 @@ def solve_codes(table, design):
         room = CAS_FINGERS - sum(design.fingers[1:1 + k]) - 1
         candidates = []
         for share in range(1, room):
+            # the drawn row shares every drain strip between two fingers, so the dumped total stays even
+            if k == 2 and (sum(design.fingers[1:3]) + share) % 2:
+                continue
+
             def error(plate):
                 return previous - gain(with_share(design, k, share, plate * 1e-15), code) - STEP_DB
             low, high = 1.0, 150.0
