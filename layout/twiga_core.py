@@ -207,7 +207,7 @@ def draw(p, devices):
         box(m2, -0.6, y - 0.15, centres[-2] + 0.2, y + 0.15)
         label(name, 2, -0.4, y)
     for x, net in zip(centres, gates):
-        low, high = core.gate_head(x, wf)
+        low, _ = core.gate_head(x, wf)
         if net == "VSS":
             continue
         box(m1, x - STRIP / 2, low, x + STRIP / 2, bus_y[net] + 0.145)
@@ -255,7 +255,7 @@ def draw(p, devices):
     for x in (x1 - 1.2, m1_cols[-1] + 1.05):
         box(m1, x, tie2[0] + 0.1, x + 0.3, tie_y[1] - 0.1)
 
-    # capacitor row: OUT plates left of CF, G plates right of it; every bottom plate off G and OUT
+    # capacitor row: OUT top plates left of CF, G top plates right of it
     sizes = {f"BA{k}": p[f"bank{k}_w"] * 1e6 for k in range(3)}
     sizes.update({f"BB{k}": p[f"bank{k}_w"] * 1e6 for k in range(3)})
     sizes["CF"] = p["cf_w"] * 1e6
@@ -315,12 +315,12 @@ def draw(p, devices):
         cols, gs = core.mos_row(xb - 2.0, sw_bottom, sw_w, ["B"] * int(p["sw_ng"]))
         for x in gs:
             core.gate_head(x, sw_top, up=True)
-        box(m1, cols[0] - 0.1, gate_bar - 0.0, cols[-1] + 0.1, gate_bar + 0.30)
+        box(m1, cols[0] - 0.1, gate_bar, cols[-1] + 0.1, gate_bar + 0.30)
         label(f"B{k}", 1, cols[0], gate_bar + 0.15)
         xna = cols[1]
         box(METAL[3], xa - 0.2, line_y[k] - 0.2, xna + 0.2, line_y[k] + 0.2)
         stack(xna, line_y[k], 2, 3)
-        box(m2, xna - 0.2, res_top + 0.2 - 0.5, xna + 0.2, line_y[k] + 0.2)
+        box(m2, xna - 0.2, res_top - 0.3, xna + 0.2, line_y[k] + 0.2)
         core.square(VIA[1], xna, (sw_top + sw_bottom) / 2, VIA_SIZE)
 
         # NB: outer strips joined below, bottom plate tab and Metal4 down to them; top plate on G
@@ -337,12 +337,11 @@ def draw(p, devices):
         stack(xb, g_line, 5, 6)
 
         # rhigh returns: NA on the left, NB on the right, both to the tie strip
-        for x, net in ((xna - 0.25, "NA"), (xb + 0.05, "NB")):
-            core.place("res_bank", x, res_top - res_len - 0.41)
         ra_top = res_top - 0.13
         core.square(VIA[1], xna, ra_top, VIA_SIZE)
         box(m1, xb + 0.07, ra_top - 0.13, xb + 0.53, nb_y)
         for x in (xna - 0.25, xb + 0.05):
+            core.place("res_bank", x, res_top - res_len - 0.41)
             box(m1, x + 0.02, tie3[0] + 0.1, x + 0.48, res_top - res_len - 0.41)
     core.ptap(mid - 5.0, tie3[0], edge("BB2")[1] + 1.0, tie3[1])
     box(m2, mid - 4.8, tie3[0] + 0.05, mid - 4.2, tie2[1] - 0.05)
@@ -375,11 +374,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     p = read_params(args.params)
-    needed = ["m1_ng", "m1_wf", "cas_wf", "cason_ng", "cas0_ng", "cas1_ng", "cas2_ng", "cf_w", "bank0_w",
+    needed = ["m1_ng", "m1_wf", "m1_l", "cas_l", "cas_wf", "cason_ng", "cas0_ng", "cas1_ng", "cas2_ng", "cf_w", "bank0_w",
               "bank1_w", "bank2_w", "sw_w", "sw_ng", "rbank_l", "rfb_w", "rfb_l", "cdc_w"]
     missing = [name for name in needed if name not in p]
     if missing:
         print(f"twiga_core: {args.params} has no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    if abs(p["m1_l"] - LENGTH * 1e-6) > 1e-12 or abs(p["cas_l"] - LENGTH * 1e-6) > 1e-12:
+        print(f"twiga_core: the rows are drawn at L = {LENGTH} um only", file=sys.stderr)
         return 1
 
     args.output.parent.mkdir(parents=True, exist_ok=True)
