@@ -288,7 +288,7 @@ def draw(p, devices):
     box(m5, mid, g_y - 0.2, mid + 2.3, g_y + 0.2)
     box(m5, mid - 1.0, cap_top + 0.6, mid + 1.0, g_y + PAD / 2)
     label("G", 5, mid, cap_top + 0.3)
-    g_line = cap_top + 1.5
+    g_line = cap_top + 2.0
     box(m5, mid, g_line - M5_PAD / 2, edge("BB2")[1] + CAP_GAP + 2.6, g_line + M5_PAD / 2)
 
     # bank units: switch and two rhigh returns under each BB plate
