@@ -24,7 +24,7 @@ LUTS := build/luts/sg13_lv_nmos.npz
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params bench mc testmode plots check test signoff clean
+.PHONY: all luts size params bench mc testmode crossings plots check test signoff clean
 
 all: params
 
@@ -62,6 +62,15 @@ testmode:
 	@mkdir -p runs/testmode
 	$(SIGNOFF) sim $(CONFIG) $(TESTMODE) --corner $(bench_corner) $(at_args) \
 		--out build/testmode/$(TESTMODE)_$(run_tag) | tee runs/testmode/$(TESTMODE)_$(run_tag).txt
+
+# each block's shortest bench once at the crossings of the ranges that the corners leave out
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
+CROSSING_BENCHES := rf noise stab startup idd
+
+crossings:
+	@mkdir -p runs/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
+		--out build/crossings | tee runs/crossings/summary.txt
 
 # gain, S11 and mu of the schematic at tt, for the documents
 plots:
