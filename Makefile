@@ -81,7 +81,7 @@ testmode:
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
 CROSSING_BENCHES := rf noise stab startup idd
 
-crossings:
+crossings: $(CORE_GDS)
 	@mkdir -p runs/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
 		--out build/crossings | tee runs/crossings/summary.txt
