@@ -59,7 +59,7 @@ RBANK_L = 7.5e-6                  # rhigh 0.5 um wide, about 24 kohm
 RBANK = 24e3
 RD_W = 4e-6
 RFB_W = 0.5e-6
-# wiring of the drawn core from its extraction, to VSS and to nets held at AC ground, rounded up;
+# wiring of the drawn core from its extraction, to VSS and to nets held at AC ground, rounded;
 # RFIN keeps its estimate because the pad side is not drawn
 WIRE = dict(cw_gate=12e-15, cw_x=36e-15, cw_out=23e-15, cw_in=5e-15)
 DETECTOR_LOAD = 5e-15             # detector follower and low-pass at OUT
