@@ -97,3 +97,40 @@ The benches use `gt`.
 Icarus sees the ports of `twiga_ctrl` in declaration order, with each vector's bits most significant
 first, so the bridges list them that way. XSPICE bridges default to 1 ns edges, so the bench gives them
 50 ps and every line then passes a kit buffer.
+
+## Capacitor tabs stopped short of the plate
+
+The kit's cap_cmim PCell insets the top plate from the MIM layer by 5 to 515 nm, so a TopMetal1 tab drawn
+to the MIM edge stopped 0.135 um short of the plate (TM1.b) and left NB open. The tabs now run into the
+middle of the plate.
+
+## Dummies and substrate returns in LVS
+
+The row-end dummy fingers of the cascode row (drain and source on X, gate on VSS) are not dropped by the
+LVS compare, so the schematic carries them as `XDUM`. M1's sources and the rhigh ends first reached VSS
+only through the substrate, which LVS reads as open. The three tie strips are now joined in metal.
+
+## Small rule slips while drawing
+
+A tie strip sat 0.25 um from the rhigh returns' pSD (pSD.b) and moved 0.3 um down. The CDC tab was 1.6 um
+wide and is now at least 1.64 um (TM1.a). A G via stack landed on the X Metal2 column and shorted G to X,
+so the stack moved 2 um aside. The G line and a gate link on Metal5 left a 0.04 um notch (M5.b). Tie
+contacts off the 5 nm grid broke Cnt.b and CntB.h1, and their start positions are now snapped.
+
+## A finger lost after resizing
+
+Each drain strip of the cascode row serves two fingers, so an odd total of dumped fingers cannot be
+drawn. A resize produced one and the script silently dropped a finger. `make size` now keeps the total
+even and the script refuses an odd count.
+
+## The extracted core lost 1.6 dB of gain
+
+On the extracted core the top-code gain fell from 14.85 to 13.22 dB at tt (first layout, `signoff sim
+signoff/twiga.toml rf --corner tt`). Removing one net's extracted wiring at a time gives back 0.38 dB on
+G, 0.36 dB on OUT, 0.27 dB on X, 0.15 dB on VDD and 0.08 dB on the RFB node, 1.17 dB in all. The other
+0.44 dB comes from the extraction writing each finger as its own device, which the kit's model gives
+about 27 % more gate capacitance than one device of 14 fingers (96.6 against 75.8 fF for M1 at 2 mA).
+`make size` now carries the extracted wiring (G 12 fF, X 36 fF, OUT 23 fF) in its nodal model and in the
+transistor run that it trims to, which puts the sizing back on the extracted match. Raising M1's current
+to 2.4 mA inside the core budget was tried and gave 13.11 dB at tt on the extracted core, slightly less,
+because the wider M1 adds gate capacitance at G, so the current stays at 2.0 mA.
