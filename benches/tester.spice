@@ -18,10 +18,11 @@ Xlg a rfin lg_coil
 Xpad rfin 0 pad_esd
 
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
-* The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C.
+* The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
+* node takes about 0.87 of each difference, so HLO sits 1.7 mV and HHI 52 mV above the held level.
 Vthref thref_s 0 0.1
 Vthlo thlo_s 0 0.102
-Vthhi thhi_s 0 0.4
+Vthhi thhi_s 0 0.16
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
 Rthhi thhi_s thhi 1k
@@ -29,7 +30,9 @@ Vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 20n 0 20.2n {vdd})
 Rrst rst_s rst_n 50
-Vtest test_s 0 {vdd}
+* TEST stays low through the operating point and rises with the tone already on, so a
+* detector bias that is still charging when the test starts shows in the zero phase.
+Vtest test_s 0 pwl(0 0 40n 0 40.2n {vdd})
 Rtest test_s test_in 50
 Vgain gain_s 0 0
 Rgain gain_s gain_in 50
@@ -47,12 +50,11 @@ Aseq [d_clk d_rst_n d_test d_gain1 d_gain0 d_clo d_chi]
 Aseq_out [d_s2 d_s1 d_s0 d_b2 d_b1 d_b0 d_zero d_trk d_az d_strb d_pass d_fail1 d_fail0 d_done]
 + [q_s2 q_s1 q_s0 q_b2 q_b1 q_b0 q_zero q_trk q_az q_strb pass fail1 fail0 done] to_line
 
-* every line into TWIGA through a kit buffer; the deck adds S0
+* every line into TWIGA through a kit buffer; the deck adds S0 and B0
 XS2 s2 q_s2 vdd 0 sg13g2_buf_1
 XS1 s1 q_s1 vdd 0 sg13g2_buf_1
 XB2 b2 q_b2 vdd 0 sg13g2_buf_1
 XB1 b1 q_b1 vdd 0 sg13g2_buf_1
-XB0 b0 q_b0 vdd 0 sg13g2_buf_1
 XZERO zero q_zero vdd 0 sg13g2_buf_1
 XTRK trk q_trk vdd 0 sg13g2_buf_1
 XAZ az q_az vdd 0 sg13g2_buf_1
@@ -66,55 +68,98 @@ set num_threads=1
 shell iverilog -g2012 -o twiga_ctrl.vvp $ROOT/rtl/twiga_ctrl.sv
 save v(xdut.det) v(xdut.hlo) v(xdut.hhi) v(strb) v(trk) v(pass) v(done) v(fail1) v(fail0)
 
-* DONE rises at 961 ns with the default sequencer timing
-tran 10p 1015n 0 10p
+* DONE rises at 1546 ns with the default sequencer timing
+tran 10p 1600n 0 10p
 
-* Levels held and read at each strobe k, which judges code k-1, logged by the measures.
-* Each is read 1 ns before its edge, because the TRK and STRB edges kick DET, and every
-* measure has a name of its own so that a failed one cannot reuse an earlier value.
+* Strobes 1 to 4 judge the steering of codes 0 to 3, strobes 5 to 7 the removal of bank
+* units 2, 1 and 0 with the steering at code 3. Levels are read 1 ns before each edge,
+* because the TRK and STRB edges kick DET, and every measure has a name of its own so
+* that a failed one cannot reuse an earlier value.
 meas tran done_time when v(done)=0.5 rise=1
 let done_ns = done_time*1e9
-let held = vector(5)
-let level = vector(5)
-foreach k 1 2 3 4
+let held = vector(8)
+let level = vector(8)
+let low = vector(8)
+let high = vector(8)
+let drift = vector(8)
+foreach k 1 2 3 4 5 6 7
   meas tran hold_at$k when v(trk)=0.5 fall=$k
   meas tran strobe_at$k when v(strb)=0.5 rise=$k
   let before = hold_at$k - 1n
   meas tran held$k find v(xdut.det) at=$&before
+  let before = strobe_at$k - 21n
+  meas tran early$k find v(xdut.det) at=$&before
   let before = strobe_at$k - 1n
   meas tran det$k find v(xdut.det) at=$&before
   meas tran hlo$k find v(xdut.hlo) at=$&before
   meas tran hhi$k find v(xdut.hhi) at=$&before
   let held[$k] = held$k
   let level[$k] = det$k
+  let low[$k] = hlo$k
+  let high[$k] = hhi$k
+  let drift[$k] = det$k - early$k
 end
 
-* results 40 ns after DONE, the bank then at code 3 as well
+* zero phase: DET over its last 50 ns, which a bias still charging would move
+let before = hold_at1 - 51n
+meas tran zero_early find v(xdut.det) at=$&before
+let zero_drift_mv = (held1 - zero_early)*1e3
+
+* results 40 ns after DONE, every line then at code 3
 let after = done_time + 40n
 meas tran pass_v find v(pass) at=$&after
 meas tran fail1_v find v(fail1) at=$&after
 meas tran fail0_v find v(fail0) at=$&after
 meas tran top_level find v(xdut.det) at=$&after
 
-* figures: each setting against the one below with all lines at their codes, and the
-* steps that the comparators judge, steering moved and the bank still at the code below
+* Setting steps take each setting against the one below with all lines at their codes:
+* the holds before strobes 1 to 4 see zero and codes 0 to 2, DONE sees code 3. The judged
+* steps are the comparators' differences, steering (strobes 1 to 4) and bank (5 to 7).
 let settings = vector(4)
 let settings[0] = held[2] - held[1]
 let settings[1] = held[3] - held[2]
 let settings[2] = held[4] - held[3]
 let settings[3] = top_level - held[4]
 let settings = settings*1e3
-let compared = (level - held)*1e3
-let compared = compared[1,4]
+let judged = (level - held)*1e3
+let steering = judged[1,4]
+let bank = judged[5,7]
+let thresholds_low = (low - held)*1e3
+let thresholds_high = (high - held)*1e3
+let thresholds_low = thresholds_low[1,7]
+let thresholds_high = thresholds_high[1,7]
+let drift = drift*1e3
+let drift = drift[1,7]
 let det_step_min_mv = vecmin(settings)
-let compared_step_min_mv = vecmin(compared)
+let steering_step_min_mv = vecmin(steering)
+let bank_step_min_mv = vecmin(bank)
+let judged_step_min_mv = min(steering_step_min_mv, bank_step_min_mv)
+let judged_step_max_mv = max(vecmax(steering), vecmax(bank))
+let settle_drift_max_mv = max(vecmax(drift), -vecmin(drift))
 let seq_pass = pass_v gt 0.5
 let fail_code = 2*(fail1_v gt 0.5) + (fail0_v gt 0.5)
+let held = held[1,7]
+let level = level[1,7]
+let low = low[1,7]
+let high = high[1,7]
+echo held level before strobes 1 to 7, V: $&held
+echo DET at strobes 1 to 7, V: $&level
+echo HLO at strobes 1 to 7, V: $&low
+echo HHI at strobes 1 to 7, V: $&high
 echo setting steps, codes 0 to 3, mV: $&settings
-echo compared steps, codes 0 to 3, mV: $&compared
+echo judged steering steps, codes 0 to 3, mV: $&steering
+echo judged bank steps, units 2, 1 and 0 at codes 1 to 3, mV: $&bank
+echo HLO above the held level at strobes 1 to 7, mV: $&thresholds_low
+echo HHI above the held level at strobes 1 to 7, mV: $&thresholds_high
+echo DET over the last 20 ns before strobes 1 to 7, mV: $&drift
 echo "done_ns = $&done_ns"
+echo "zero_drift_mv = $&zero_drift_mv"
+echo "settle_drift_max_mv = $&settle_drift_max_mv"
+echo "steering_step_min_mv = $&steering_step_min_mv"
+echo "bank_step_min_mv = $&bank_step_min_mv"
+echo "judged_step_min_mv = $&judged_step_min_mv"
+echo "judged_step_max_mv = $&judged_step_max_mv"
 echo "fail_code = $&fail_code"
-echo "compared_step_min_mv = $&compared_step_min_mv"
 echo "det_step_min_mv = $&det_step_min_mv"
 echo "seq_pass = $&seq_pass"
 .endc

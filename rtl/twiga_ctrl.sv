@@ -1,13 +1,16 @@
-// twiga_ctrl sets TWIGA's steering lines S and feedback-bank lines B from GAIN, and with TEST high runs the
-// production self test once from reset. The test holds the detector's no-signal level, then for each code
-// from 0 up to 3 moves the steering while the bank stays at the code below, strobes both comparators once
-// and passes the code when CLO is high and CHI is low. PASS, the first failing code and DONE come at the end.
+// twiga_ctrl sets TWIGA's steering lines S and bank lines B from GAIN, and with TEST high runs the production
+// self test once. After a zero phase it judges the steering step of each code from 0 up to 3 with the bank at
+// the code below, then holds the steering at code 3, puts the bank back to code 0 and judges the removal of
+// each bank unit in turn, every step against a fresh track and hold (CLO high and CHI low pass). A failing bank
+// unit is reported as the code that removes it, the same code as its steering segment (unit k as code 3 - k).
 
 `timescale 1ns/1ps
 
 module twiga_ctrl #(
-    parameter int TRACK_CYCLES = 8,   // TRK high before each hold
-    parameter int WAIT_CYCLES  = 12   // settling after a code change, before the strobe
+    parameter int START_CYCLES = 16,  // zero phase after TEST rises, detector bias included
+    parameter int TRACK_CYCLES = 8,   // TRK high before each later hold
+    parameter int WAIT_CYCLES  = 12,  // after a steering move, for the DC step at OUT
+    parameter int BANK_CYCLES  = 5    // after a bank move, which leaves OUT's DC level alone
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,7 +39,7 @@ module twiga_ctrl #(
         FINISH = 3'd6
     } state_t;
 
-    localparam int CW = 5;  // wide enough for TRACK_CYCLES and WAIT_CYCLES up to 31
+    localparam int CW = 6;  // counts up to 63 cycles
 
     // thermometer code of a gain code: 3 -> 000 (top), 2 -> 001, 1 -> 011, 0 -> 111
     function automatic logic [2:0] therm(input logic [1:0] code);
@@ -48,24 +51,27 @@ module twiga_ctrl #(
         endcase
     endfunction
 
-    logic [1:0]  test_sync;
-    state_t      state, state_n;
+    logic [1:0]    test_sync;
+    state_t        state, state_n;
     logic [CW-1:0] cnt, cnt_n;
-    logic [1:0]  code, code_n;       // the code under test
-    logic        failed, failed_n;   // a code has failed
+    logic [1:0]    code, code_n;       // the code under test
+    logic          bank, bank_n;       // judging bank units
+    logic          failed, failed_n;   // a step has failed
 
-    logic [2:0]  s_n, b_n;
-    logic        zero_n, trk_n, az_n, strb_n, pass_n, done_n;
-    logic [1:0]  fail_code_n;
+    logic [2:0]    s_n, b_n;
+    logic          zero_n, trk_n, az_n, strb_n, pass_n, done_n;
+    logic [1:0]    fail_code_n;
 
-    wire         test_on = test_sync[1];
-    wire  [1:0]  below   = (code == 2'd0) ? 2'd0 : code - 2'd1;   // the code below (code 0: itself)
-    wire         ok      = clo & ~chi;
+    wire           test_on = test_sync[1];
+    wire  [1:0]    below   = (code == 2'd0) ? 2'd0 : code - 2'd1;   // the code below (code 0: itself)
+    wire           first   = !bank && (code == 2'd0);               // zero phase
+    wire           ok      = clo & ~chi;
 
     always_comb begin
         state_n     = state;
         cnt_n       = cnt;
         code_n      = code;
+        bank_n      = bank;
         failed_n    = failed;
         s_n         = s;
         b_n         = b;
@@ -81,6 +87,7 @@ module twiga_ctrl #(
             state_n     = IDLE;
             cnt_n       = '0;
             code_n      = 2'd0;
+            bank_n      = 1'b0;
             failed_n    = 1'b0;
             s_n         = therm(gain);
             b_n         = therm(gain);
@@ -89,10 +96,11 @@ module twiga_ctrl #(
             done_n      = 1'b0;
         end else begin
             case (state)
-                IDLE: begin  // start: zero phase, everything at code 0
+                IDLE: begin  // zero phase, everything at code 0
                     state_n     = TRACK;
-                    cnt_n       = CW'(TRACK_CYCLES - 1);
+                    cnt_n       = CW'(START_CYCLES - 1);
                     code_n      = 2'd0;
+                    bank_n      = 1'b0;
                     failed_n    = 1'b0;
                     pass_n      = 1'b0;
                     fail_code_n = 2'd0;
@@ -106,19 +114,24 @@ module twiga_ctrl #(
                 TRACK: begin
                     if (cnt != '0) begin
                         cnt_n  = cnt - 1'b1;
-                        zero_n = (code == 2'd0);
+                        zero_n = first;
                         trk_n  = 1'b1;
                         az_n   = (cnt != CW'(1));  // auto-zero ends a clock before the hold
                     end else begin
                         state_n = HOLD;
-                        zero_n  = (code == 2'd0);
+                        zero_n  = first;
                     end
                 end
-                HOLD: begin  // ZERO falls, the new steering goes on, the bank stays at the code below
+                HOLD: begin  // ZERO falls and the step under test is applied
                     state_n = SETTLE;
-                    cnt_n   = CW'(WAIT_CYCLES - 1);
-                    s_n     = therm(code);
-                    b_n     = therm(below);
+                    if (bank) begin  // remove the unit that separates the code below from this code
+                        cnt_n = CW'(BANK_CYCLES - 1);
+                        b_n   = therm(code);
+                    end else begin   // steering to this code, bank at the code below
+                        cnt_n = CW'(WAIT_CYCLES - 1);
+                        s_n   = therm(code);
+                        b_n   = therm(below);
+                    end
                 end
                 SETTLE: begin
                     if (cnt != '0) begin
@@ -131,23 +144,30 @@ module twiga_ctrl #(
                 STROBE: begin
                     state_n = SAMPLE;
                 end
-                SAMPLE: begin  // the comparators' held decision for this code
+                SAMPLE: begin  // the comparators' held decision for this step
                     if (!ok && !failed) begin
                         failed_n    = 1'b1;
                         fail_code_n = code;
                     end
-                    if (code == 2'd3) begin
+                    if (bank && code == 2'd3) begin
                         state_n = FINISH;
                         pass_n  = ok && !failed;
                         done_n  = 1'b1;
-                        b_n     = therm(code);
-                    end else begin  // bank to this code, then track the new level
+                    end else begin
                         state_n = TRACK;
                         cnt_n   = CW'(TRACK_CYCLES - 1);
-                        code_n  = code + 2'd1;
-                        b_n     = therm(code);
                         trk_n   = 1'b1;
                         az_n    = 1'b1;
+                        if (bank) begin
+                            code_n = code + 2'd1;
+                        end else if (code == 2'd3) begin  // steering stays at code 3, bank back to code 0
+                            bank_n = 1'b1;
+                            code_n = 2'd1;
+                            b_n    = therm(2'd0);
+                        end else begin  // bank to this code, then the next steering step
+                            code_n = code + 2'd1;
+                            b_n    = therm(code);
+                        end
                     end
                 end
                 FINISH: begin
@@ -166,6 +186,7 @@ module twiga_ctrl #(
             state     <= IDLE;
             cnt       <= '0;
             code      <= 2'd0;
+            bank      <= 1'b0;
             failed    <= 1'b0;
             s         <= 3'b000;
             b         <= 3'b000;
@@ -181,6 +202,7 @@ module twiga_ctrl #(
             state     <= state_n;
             cnt       <= cnt_n;
             code      <= code_n;
+            bank      <= bank_n;
             failed    <= failed_n;
             s         <= s_n;
             b         <= b_n;
