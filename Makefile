@@ -24,7 +24,7 @@ LUTS := build/luts/sg13_lv_nmos.npz
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params bench mc testmode plots check test signoff clean
+.PHONY: all luts size params bench mc testmode coverage plots check test signoff clean
 
 all: params
 
@@ -62,6 +62,11 @@ testmode:
 	@mkdir -p runs/testmode
 	$(SIGNOFF) sim $(CONFIG) $(TESTMODE) --corner $(bench_corner) $(at_args) \
 		--out build/testmode/$(TESTMODE)_$(run_tag) | tee runs/testmode/$(TESTMODE)_$(run_tag).txt
+
+# the test-mode fault list at ss_hot, each in its own copy under build/coverage/, three runs side by side;
+# records and the summary table go to runs/testmode/
+coverage:
+	$(PYTHON) -m twiga.coverage --corner ss_hot --jobs 3 --signoff $(SIGNOFF)
 
 # gain, S11 and mu of the schematic at tt, for the documents
 plots:

@@ -1,4 +1,4 @@
-TWIGA stab: mu from 0.05 to 30 GHz at each code, coil outside the two-port
+TWIGA stab: mu from 0.05 to 30 GHz at each code and each test-mode bank state, coil outside the two-port
 .include ../spice/twiga.spice
 .include fixtures/pad_esd.spice
 .include fixtures/mixer_load.spice
@@ -71,7 +71,42 @@ let rin = vecmin(real(50*(1 + S_1_1)/(1 - S_1_1)))
 set mu0 = "$&least"
 echo "code 0: least mu $&least, least input resistance at RFIN $&rin ohm"
 
-let mu_min = min(min($mu0, $mu1), min($mu2, $mu3))
+* The test mode also visits the top steering code with the bank at codes 0, 1 and 2.
+* bank code 0
+alterparam s0=0
+alterparam s1=0
+alterparam s2=0
+reset
+sp dec 40 5e7 3e10
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let least = vecmin(mu)
+set mub0 = "$&least"
+echo "S 000, B 111: least mu $&least"
+
+* bank code 1
+alterparam b2=0
+reset
+sp dec 40 5e7 3e10
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let least = vecmin(mu)
+set mub1 = "$&least"
+echo "S 000, B 011: least mu $&least"
+
+* bank code 2
+alterparam b1=0
+reset
+sp dec 40 5e7 3e10
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let least = vecmin(mu)
+set mub2 = "$&least"
+echo "S 000, B 001: least mu $&least"
+
+let mu_codes = min(min($mu0, $mu1), min($mu2, $mu3))
+let mu_bank = min(min($mub0, $mub1), $mub2)
+let mu_min = min(mu_codes, mu_bank)
 echo "mu_min = $&mu_min"
 .endc
 .end
