@@ -1,4 +1,4 @@
-TWIGA stab: mu from 0.05 to 30 GHz at each code and each test-mode bank state, coil outside the two-port
+TWIGA stab: mu from 0.05 to 30 GHz at each code and each bank state that the test mode visits at code 3, coil outside the two-port
 .include ../spice/twiga.spice
 .include fixtures/pad_esd.spice
 .include fixtures/mixer_load.spice
@@ -26,6 +26,9 @@ Xmix out vddm 0 mixer_load
 
 .control
 set num_threads=1
+
+* The codes run from the top down, with the bank states of the test mode at code 3.
+
 * code 3
 sp dec 40 5e7 3e10
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -35,9 +38,40 @@ let rin = vecmin(real(50*(1 + S_1_1)/(1 - S_1_1)))
 set mu3 = "$&least"
 echo "code 3: least mu $&least, least input resistance at RFIN $&rin ohm"
 
+* test mode: steering at code 3, bank unit 2 alone
+alterparam b2=1
+reset
+sp dec 40 5e7 3e10
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let least = vecmin(mu)
+set mub2 = "$&least"
+echo "S 000, B 100: least mu $&least"
+
+* bank unit 1 alone
+alterparam b2=0
+alterparam b1=1
+reset
+sp dec 40 5e7 3e10
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let least = vecmin(mu)
+set mub1 = "$&least"
+echo "S 000, B 010: least mu $&least"
+
+* bank unit 0 alone, also the steering step of code 3
+alterparam b1=0
+alterparam b0=1
+reset
+sp dec 40 5e7 3e10
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
+let least = vecmin(mu)
+set mub0 = "$&least"
+echo "S 000, B 001: least mu $&least"
+
 * code 2
 alterparam s0=1
-alterparam b0=1
 reset
 sp dec 40 5e7 3e10
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -48,8 +82,8 @@ set mu2 = "$&least"
 echo "code 2: least mu $&least, least input resistance at RFIN $&rin ohm"
 
 * code 1
-alterparam s1=1
 alterparam b1=1
+alterparam s1=1
 reset
 sp dec 40 5e7 3e10
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -60,8 +94,8 @@ set mu1 = "$&least"
 echo "code 1: least mu $&least, least input resistance at RFIN $&rin ohm"
 
 * code 0
-alterparam s2=1
 alterparam b2=1
+alterparam s2=1
 reset
 sp dec 40 5e7 3e10
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -71,42 +105,9 @@ let rin = vecmin(real(50*(1 + S_1_1)/(1 - S_1_1)))
 set mu0 = "$&least"
 echo "code 0: least mu $&least, least input resistance at RFIN $&rin ohm"
 
-* The test mode also visits the top steering code with the bank at codes 0, 1 and 2.
-* bank code 0
-alterparam s0=0
-alterparam s1=0
-alterparam s2=0
-reset
-sp dec 40 5e7 3e10
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
-let least = vecmin(mu)
-set mub0 = "$&least"
-echo "S 000, B 111: least mu $&least"
-
-* bank code 1
-alterparam b2=0
-reset
-sp dec 40 5e7 3e10
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
-let least = vecmin(mu)
-set mub1 = "$&least"
-echo "S 000, B 011: least mu $&least"
-
-* bank code 2
-alterparam b1=0
-reset
-sp dec 40 5e7 3e10
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - conj(S_1_1)*delta) + mag(S_1_2*S_2_1))
-let least = vecmin(mu)
-set mub2 = "$&least"
-echo "S 000, B 001: least mu $&least"
-
 let mu_codes = min(min($mu0, $mu1), min($mu2, $mu3))
-let mu_bank = min(min($mub0, $mub1), $mub2)
-let mu_min = min(mu_codes, mu_bank)
+let mu_test = min(min($mub0, $mub1), $mub2)
+let mu_min = min(mu_codes, mu_test)
 echo "mu_min = $&mu_min"
 .endc
 .end

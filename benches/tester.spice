@@ -19,9 +19,9 @@ Xpad rfin 0 pad_esd
 
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
 * The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
-* node takes about 0.87 of each difference, so HLO sits 1.7 mV and HHI 52 mV above the held level.
+* node takes about 0.87 of each difference, so HLO sits 2.0 mV and HHI 53 mV above the held level.
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.102
+Vthlo thlo_s 0 0.1023
 Vthhi thhi_s 0 0.16
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
@@ -68,27 +68,24 @@ set num_threads=1
 shell iverilog -g2012 -o twiga_ctrl.vvp $ROOT/rtl/twiga_ctrl.sv
 save v(xdut.det) v(xdut.hlo) v(xdut.hhi) v(strb) v(trk) v(pass) v(done) v(fail1) v(fail0)
 
-* DONE rises at 1546 ns with the default sequencer timing
-tran 10p 1600n 0 10p
+* DONE rises at 1591 ns with the default sequencer timing
+tran 10p 1645n 0 10p
 
 * Strobes 1 to 4 judge the steering of codes 0 to 3, strobes 5 to 7 the removal of bank
-* units 2, 1 and 0 with the steering at code 3. Levels are read 1 ns before each edge,
-* because the TRK and STRB edges kick DET, and every measure has a name of its own so
-* that a failed one cannot reuse an earlier value.
+* units 2, 1 and 0, each in alone, with the steering at code 3. Levels are read 1 ns
+* before each edge, because the TRK and STRB edges kick DET, and every measure has a
+* name of its own so that a failed one cannot reuse an earlier value.
 meas tran done_time when v(done)=0.5 rise=1
 let done_ns = done_time*1e9
 let held = vector(8)
 let level = vector(8)
 let low = vector(8)
 let high = vector(8)
-let drift = vector(8)
 foreach k 1 2 3 4 5 6 7
   meas tran hold_at$k when v(trk)=0.5 fall=$k
   meas tran strobe_at$k when v(strb)=0.5 rise=$k
   let before = hold_at$k - 1n
   meas tran held$k find v(xdut.det) at=$&before
-  let before = strobe_at$k - 21n
-  meas tran early$k find v(xdut.det) at=$&before
   let before = strobe_at$k - 1n
   meas tran det$k find v(xdut.det) at=$&before
   meas tran hlo$k find v(xdut.hlo) at=$&before
@@ -97,7 +94,6 @@ foreach k 1 2 3 4 5 6 7
   let level[$k] = det$k
   let low[$k] = hlo$k
   let high[$k] = hhi$k
-  let drift[$k] = det$k - early$k
 end
 
 * zero phase: DET over its last 50 ns, which a bias still charging would move
@@ -128,14 +124,22 @@ let thresholds_low = (low - held)*1e3
 let thresholds_high = (high - held)*1e3
 let thresholds_low = thresholds_low[1,7]
 let thresholds_high = thresholds_high[1,7]
-let drift = drift*1e3
-let drift = drift[1,7]
+
+* Strobe 1 sees the setting that the next hold keeps again, and strobes 5 to 7 the one after
+* DONE, so DET at the strobe minus that later level is what was still settling.
+let residual = vector(4)
+let residual[0] = level[1] - held[2]
+let residual[1] = level[5] - top_level
+let residual[2] = level[6] - top_level
+let residual[3] = level[7] - top_level
+let residual = residual*1e3
+
 let det_step_min_mv = vecmin(settings)
 let steering_step_min_mv = vecmin(steering)
 let bank_step_min_mv = vecmin(bank)
 let judged_step_min_mv = min(steering_step_min_mv, bank_step_min_mv)
 let judged_step_max_mv = max(vecmax(steering), vecmax(bank))
-let settle_drift_max_mv = max(vecmax(drift), -vecmin(drift))
+let settle_residual_max_mv = max(vecmax(residual), -vecmin(residual))
 let seq_pass = pass_v gt 0.5
 let fail_code = 2*(fail1_v gt 0.5) + (fail0_v gt 0.5)
 let held = held[1,7]
@@ -151,10 +155,10 @@ echo judged steering steps, codes 0 to 3, mV: $&steering
 echo judged bank steps, units 2, 1 and 0 at codes 1 to 3, mV: $&bank
 echo HLO above the held level at strobes 1 to 7, mV: $&thresholds_low
 echo HHI above the held level at strobes 1 to 7, mV: $&thresholds_high
-echo DET over the last 20 ns before strobes 1 to 7, mV: $&drift
+echo DET at strobes 1, 5, 6 and 7 less its later level in the same setting, mV: $&residual
 echo "done_ns = $&done_ns"
 echo "zero_drift_mv = $&zero_drift_mv"
-echo "settle_drift_max_mv = $&settle_drift_max_mv"
+echo "settle_residual_max_mv = $&settle_residual_max_mv"
 echo "steering_step_min_mv = $&steering_step_min_mv"
 echo "bank_step_min_mv = $&bank_step_min_mv"
 echo "judged_step_min_mv = $&judged_step_min_mv"

@@ -1,16 +1,17 @@
 // twiga_ctrl sets TWIGA's steering lines S and bank lines B from GAIN, and with TEST high runs the production
 // self test once. After a zero phase it judges the steering step of each code from 0 up to 3 with the bank at
-// the code below, then holds the steering at code 3, puts the bank back to code 0 and judges the removal of
-// each bank unit in turn, every step against a fresh track and hold (CLO high and CHI low pass). A failing bank
-// unit is reported as the code that removes it, the same code as its steering segment (unit k as code 3 - k).
+// the code below, then, with the steering held at code 3, it judges each bank unit on its own by tracking with
+// that unit in and removing it; every step is taken against a fresh track and hold (CLO high and CHI low pass).
+// A failing bank unit k is reported as code 3 - k, the code whose step also switches steering segment k.
 
 `timescale 1ns/1ps
 
 module twiga_ctrl #(
-    parameter int START_CYCLES = 16,  // zero phase after TEST rises, detector bias included
-    parameter int TRACK_CYCLES = 8,   // TRK high before each later hold
-    parameter int WAIT_CYCLES  = 12,  // after a steering move, for the DC step at OUT
-    parameter int BANK_CYCLES  = 5    // after a bank move, which leaves OUT's DC level alone
+    parameter int START_CYCLES    = 16,  // zero phase after TEST rises, detector bias included
+    parameter int TRACK_CYCLES    = 8,   // TRK high before each later hold
+    parameter int WAIT_CYCLES     = 12,  // after the steering moves of codes 1 and 2 (DC step at OUT)
+    parameter int TOP_WAIT_CYCLES = 24,  // after the move to code 3, the largest DC step at OUT
+    parameter int LEVEL_WAIT_CYCLES = 5  // code 0 and the bank units leave OUT's DC level alone
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -48,6 +49,16 @@ module twiga_ctrl #(
             2'd2:    therm = 3'b001;
             2'd1:    therm = 3'b011;
             default: therm = 3'b111;
+        endcase
+    endfunction
+
+    // the bank unit that the step to a code switches: code 1 -> unit 2, code 2 -> unit 1, code 3 -> unit 0
+    function automatic logic [2:0] unit(input logic [1:0] code);
+        case (code)
+            2'd1:    unit = 3'b100;
+            2'd2:    unit = 3'b010;
+            2'd3:    unit = 3'b001;
+            default: unit = 3'b000;
         endcase
     endfunction
 
@@ -124,13 +135,17 @@ module twiga_ctrl #(
                 end
                 HOLD: begin  // ZERO falls and the step under test is applied
                     state_n = SETTLE;
-                    if (bank) begin  // remove the unit that separates the code below from this code
-                        cnt_n = CW'(BANK_CYCLES - 1);
-                        b_n   = therm(code);
+                    if (bank) begin  // the unit comes out again
+                        cnt_n = CW'(LEVEL_WAIT_CYCLES - 1);
+                        b_n   = therm(2'd3);
                     end else begin   // steering to this code, bank at the code below
-                        cnt_n = CW'(WAIT_CYCLES - 1);
-                        s_n   = therm(code);
-                        b_n   = therm(below);
+                        case (code)
+                            2'd0:    cnt_n = CW'(LEVEL_WAIT_CYCLES - 1);
+                            2'd3:    cnt_n = CW'(TOP_WAIT_CYCLES - 1);
+                            default: cnt_n = CW'(WAIT_CYCLES - 1);
+                        endcase
+                        s_n = therm(code);
+                        b_n = therm(below);
                     end
                 end
                 SETTLE: begin
@@ -158,12 +173,13 @@ module twiga_ctrl #(
                         cnt_n   = CW'(TRACK_CYCLES - 1);
                         trk_n   = 1'b1;
                         az_n    = 1'b1;
-                        if (bank) begin
+                        if (bank) begin  // the next unit in alone
                             code_n = code + 2'd1;
-                        end else if (code == 2'd3) begin  // steering stays at code 3, bank back to code 0
+                            b_n    = unit(code + 2'd1);
+                        end else if (code == 2'd3) begin  // steering stays at code 3, unit 2 in alone
                             bank_n = 1'b1;
                             code_n = 2'd1;
-                            b_n    = therm(2'd0);
+                            b_n    = unit(2'd1);
                         end else begin  // bank to this code, then the next steering step
                             code_n = code + 2'd1;
                             b_n    = therm(code);

@@ -38,7 +38,10 @@ module bench;
   always @(negedge strb) begin
     chi = (failat != 0 && strobes >= failat);
   end
-  always @(negedge trk) $display("trk fall at %0d", $time);
+  always @(negedge trk) begin
+    $display("trk fall at %0d", $time);
+    if ($time > 0) $display("hold s=%b b=%b", s, b);
+  end
   always @(negedge az) $display("az fall at %0d", $time);
   always @(posedge done) $display("done at %0d", $time);
 endmodule
@@ -75,11 +78,18 @@ def test_lines_at_each_strobe(program):
         "011 b=111 zero=0",  # steering to code 1, bank at code 0
         "001 b=011 zero=0",
         "000 b=001 zero=0",
-        "000 b=011 zero=0",  # bank unit 2 removed, steering at code 3
-        "000 b=001 zero=0",  # unit 1
+        "000 b=000 zero=0",  # bank unit 2 removed, steering at code 3
+        "000 b=000 zero=0",  # unit 1
         "000 b=000 zero=0",  # unit 0
     ]
     assert "end pass=1 fail_code=0 done=1" in lines
+
+
+def test_each_bank_unit_is_held_alone(program):
+    lines = run(program)
+    # the bank lines while each of the last three holds is taken
+    held = [line.split(" b=")[1] for line in lines if line.startswith("hold")][-3:]
+    assert held == ["100", "010", "001"]
 
 
 def test_normal_mode_follows_gain(program):

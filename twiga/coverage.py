@@ -113,11 +113,13 @@ def summary(corner, results, tree):
 
 
 def tree_revision(root):
-    done = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CoverageError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    """The commit, and the tracked files that differ from it, since the copies take the working tree."""
+    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    changed = subprocess.run(["git", "-C", str(root), "diff", "--name-only", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0 or changed.returncode != 0:
+        raise CoverageError(f"git failed: {done.stderr.strip()} {changed.stderr.strip()}")
+    names = changed.stdout.split()
+    return done.stdout.strip() + (f" with local changes to {', '.join(names)}" if names else "")
 
 
 def copy_tree(root, dest):
