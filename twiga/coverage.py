@@ -135,10 +135,9 @@ def copy_tree(root, dest):
             shutil.copy2(source, target)
 
 
-def run_fault(root, fault, corner, signoff, tree):
-    """Copy, patch and simulate one fault; writes its record and returns its figures or an error text."""
+def prepare(root, fault, corner, tree):
+    """Copy and patch one fault's tree; returns the record's header, or an error text if the patch fails."""
     dest = root / WORK / fault.name
-    record = root / record_path(fault, corner)
     copy_tree(root, dest)
     header = [GENERATED, f"fault: {fault.about}; bench {fault.bench} at {corner}; tree {tree}"]
     if fault.patch:
@@ -146,9 +145,17 @@ def run_fault(root, fault, corner, signoff, tree):
         done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(dest), "-i", str(patch)],
                               capture_output=True, text=True)
         if done.returncode != 0:
+            record = root / record_path(fault, corner)
             record.write_text("\n".join(header + [f"patch {fault.patch} does not apply:", done.stdout, done.stderr]))
             return f"patch {fault.patch} does not apply"
         header.append(f"patch: {PATCHES / fault.patch}")
+    return header
+
+
+def simulate(root, fault, corner, signoff, header):
+    """Run one prepared fault; writes its record and returns its figures or an error text."""
+    dest = root / WORK / fault.name
+    record = root / record_path(fault, corner)
     command = [signoff, "sim", CONFIG, fault.bench, "--corner", corner, "--out", "build/sim"]
     done = subprocess.run(command, cwd=dest, capture_output=True, text=True)
     log = dest / "build/sim/spec" / fault.bench / corner / "run.log"
@@ -185,9 +192,14 @@ def main(argv=None):
             except CoverageError as error:
                 results.append((fault, str(error)))
     else:
+        # every copy is made before the first run, so later edits to the tree cannot reach a run
+        (ROOT / RECORDS).mkdir(parents=True, exist_ok=True)
+        headers = [prepare(ROOT, fault, args.corner, tree) for fault in FAULTS]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(run_fault, ROOT, fault, args.corner, args.signoff, tree) for fault in FAULTS]
-            results = [(fault, future.result()) for fault, future in zip(FAULTS, futures)]
+            futures = [pool.submit(simulate, ROOT, fault, args.corner, args.signoff, header)
+                       if isinstance(header, list) else None for fault, header in zip(FAULTS, headers)]
+            results = [(fault, future.result() if future else header)
+                       for fault, future, header in zip(FAULTS, futures, headers)]
 
     table = summary(args.corner, results, tree)
     (ROOT / RECORDS).mkdir(parents=True, exist_ok=True)
