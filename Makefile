@@ -57,7 +57,8 @@ mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_hot --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD)) \
 		--out build/mc | tee runs/mc/ss_hot$(if $(VDD),_$(VDD)V)_$(SAMPLES).txt
 
-# TESTMODE=testmode_stuck runs the same sequence with steering line S0 stuck high
+# TESTMODE=testmode_stuck runs the same sequence with steering line S0 stuck high, and
+# TESTMODE=testmode_bank with bank line B0 stuck low
 testmode:
 	@mkdir -p runs/testmode
 	$(SIGNOFF) sim $(CONFIG) $(TESTMODE) --corner $(bench_corner) $(at_args) \
