@@ -65,9 +65,9 @@ testmode:
 		--out build/testmode/$(TESTMODE)_$(run_tag) | tee runs/testmode/$(TESTMODE)_$(run_tag).txt
 
 # the test-mode fault list at ss_hot, each in its own copy under build/coverage/, three runs side by side;
-# records and the summary table go to runs/testmode/
+# records and the summary table go to runs/testmode/; FAULTS="none stuck_bank" reruns some and keeps the rest
 coverage:
-	$(PYTHON) -m twiga.coverage --corner ss_hot --jobs 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m twiga.coverage --corner ss_hot --jobs 3 --signoff $(SIGNOFF) $(if $(FAULTS),--only $(FAULTS))
 
 # gain, S11 and mu of the schematic at tt, for the documents
 plots:

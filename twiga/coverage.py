@@ -95,8 +95,8 @@ def summary(corner, results, tree):
         "",
         f"# Test-mode fault coverage at {corner}",
         "",
-        f"Tree: {tree}. Each row is one run of the named bench through `signoff sim` at {corner}, "
-        f"recorded in `coverage_<fault>_{corner}.txt` beside this file.",
+        f"Each row is one run of the named bench through `signoff sim` at {corner}, recorded with its "
+        f"tree in `coverage_<fault>_{corner}.txt` beside this file. Tree of the last run: {tree}.",
         "",
         "| Fault | Bench | seq_pass | fail_code | Smallest judged step (mV) | Largest judged step (mV) | Outcome |",
         "|---|---|---|---|---|---|---|",
@@ -159,7 +159,8 @@ def simulate(root, fault, corner, signoff, header):
     command = [signoff, "sim", CONFIG, fault.bench, "--corner", corner, "--out", "build/sim"]
     done = subprocess.run(command, cwd=dest, capture_output=True, text=True)
     log = dest / "build/sim/spec" / fault.bench / corner / "run.log"
-    text = header + ["command: " + " ".join(command), done.stdout.rstrip(), done.stderr.rstrip()]
+    text = header + ["command: " + " ".join(command), f"exit status: {done.returncode}",
+                     done.stdout.rstrip(), done.stderr.rstrip()]
     if log.is_file():
         kept = [line for line in log.read_text(errors="replace").splitlines()
                 if line.strip() and not line.startswith(("Warning", "Note"))]
@@ -181,25 +182,31 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="runs side by side, one thread each")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--summary-only", action="store_true", help="rebuild coverage.md from the records")
+    parser.add_argument("--only", nargs="+", metavar="FAULT", choices=[fault.name for fault in FAULTS],
+                        help="rerun these faults and keep the other records")
     args = parser.parse_args(argv)
 
     tree = tree_revision(ROOT)
-    if args.summary_only:
-        results = []
-        for fault in FAULTS:
-            try:
-                results.append((fault, read_figures(ROOT / record_path(fault, args.corner))))
-            except CoverageError as error:
-                results.append((fault, str(error)))
-    else:
+    chosen = [] if args.summary_only else [fault for fault in FAULTS if not args.only or fault.name in args.only]
+    fresh = {}
+    if chosen:
         # every copy is made before the first run, so later edits to the tree cannot reach a run
         (ROOT / RECORDS).mkdir(parents=True, exist_ok=True)
-        headers = [prepare(ROOT, fault, args.corner, tree) for fault in FAULTS]
+        headers = [prepare(ROOT, fault, args.corner, tree) for fault in chosen]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             futures = [pool.submit(simulate, ROOT, fault, args.corner, args.signoff, header)
-                       if isinstance(header, list) else None for fault, header in zip(FAULTS, headers)]
-            results = [(fault, future.result() if future else header)
-                       for fault, future, header in zip(FAULTS, futures, headers)]
+                       if isinstance(header, list) else None for fault, header in zip(chosen, headers)]
+            fresh = {fault.name: future.result() if future else header
+                     for fault, future, header in zip(chosen, futures, headers)}
+    results = []
+    for fault in FAULTS:
+        if fault.name in fresh:
+            results.append((fault, fresh[fault.name]))
+            continue
+        try:
+            results.append((fault, read_figures(ROOT / record_path(fault, args.corner))))
+        except CoverageError as error:
+            results.append((fault, str(error)))
 
     table = summary(args.corner, results, tree)
     (ROOT / RECORDS).mkdir(parents=True, exist_ok=True)
