@@ -57,6 +57,7 @@ def test_outcomes():
     assert coverage.outcome(STUCK, passing, True) == "escape"
     assert coverage.outcome(OPEN, passing, False) == "escape"
     assert coverage.outcome(OPEN, failing, False).startswith("fails, void")
+    assert coverage.outcome(OPEN, failing, None) == "fails, void (no fault-free result)"
 
 
 def test_summary_rows(tmp_path):

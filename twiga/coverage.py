@@ -75,12 +75,15 @@ def read_figures(path):
 
 
 def outcome(fault, figures, reference_passes):
-    """Outcome words for one record; the fault-free run passes or fails, a fault is caught or escapes."""
+    """Outcome words for one record; the fault-free run passes or fails, a fault is caught or escapes.
+    reference_passes is None where the fault-free run gave no result."""
     passed = figures["seq_pass"] == 1
     if fault.patch is None and fault.bench == "testmode":
         return "passes" if passed else "fails"
     if passed:
         return "escape"
+    if reference_passes is None:
+        return "fails, void (no fault-free result)"
     if not reference_passes:
         return "fails, void (the fault-free run fails too)"
     return "caught"
@@ -89,7 +92,7 @@ def outcome(fault, figures, reference_passes):
 def summary(corner, results, tree):
     """Markdown table of the outcomes; results is a list of (fault, figures or an error text)."""
     reference = next((figures for fault, figures in results if fault.name == "none"), None)
-    reference_passes = isinstance(reference, dict) and reference["seq_pass"] == 1
+    reference_passes = reference["seq_pass"] == 1 if isinstance(reference, dict) else None
     lines = [
         GENERATED,
         "",
