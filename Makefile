@@ -25,7 +25,7 @@ CORE_GDS := build/gds/twiga_core.gds
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params layout rules layout-png bench mc testmode crossings plots check test signoff clean
+.PHONY: all luts size params layout rules layout-png bench mc testmode coverage crossings plots check test signoff clean
 
 all: params
 
@@ -71,7 +71,8 @@ mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_hot --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD)) \
 		--out build/mc | tee runs/mc/ss_hot$(if $(VDD),_$(VDD)V)_$(SAMPLES).txt
 
-# TESTMODE=testmode_stuck runs the same sequence with steering line S0 stuck high
+# TESTMODE=testmode_stuck runs the same sequence with steering line S0 stuck high, and
+# TESTMODE=testmode_bank with bank line B0 stuck low
 testmode:
 	@mkdir -p runs/testmode
 	$(SIGNOFF) sim $(CONFIG) $(TESTMODE) --corner $(bench_corner) $(at_args) \
@@ -85,6 +86,11 @@ crossings: $(CORE_GDS)
 	@mkdir -p runs/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
 		--out build/crossings | tee runs/crossings/summary.txt
+
+# the test-mode fault list at ss_hot, each in its own copy under build/coverage/, three runs side by side;
+# records and the summary table go to runs/testmode/; FAULTS="none stuck_bank" reruns some and keeps the rest
+coverage:
+	$(PYTHON) -m twiga.coverage --corner ss_hot --jobs 3 --signoff $(SIGNOFF) $(if $(FAULTS),--only $(FAULTS))
 
 # gain, S11 and mu of the schematic at tt, for the documents
 plots:
