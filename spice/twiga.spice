@@ -12,6 +12,6 @@ Xcore G OUT VCAS GL2 GL1 GL0 GD2 GD1 GD0 B2 B1 B0 VDD VSS twiga_core
 Xsteer VCAS GL2 GL1 GL0 GD2 GD1 GD0 S2 S1 S0 VDD VSS twiga_steer
 Xbias VB1 VCAS VBD VDD VSS twiga_bias
 Xdet OUT TEST ZERO TRK THREF THLO THHI DET HLO HHI VBD VDD VSS twiga_det
-Xcmplo DET HLO STRB AZ CLO CLON VDD VSS twiga_cmp
-Xcmphi DET HHI STRB AZ CHI CHIN VDD VSS twiga_cmp
+Xcmplo DET HLO STRB AZ CLO CLON TEST VBD VDD VSS twiga_cmp
+Xcmphi DET HHI STRB AZ CHI CHIN TEST VBD VDD VSS twiga_cmp
 .ends twiga

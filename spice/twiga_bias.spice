@@ -24,6 +24,6 @@ XMCD VCAS VCAS VR VSS sg13_lv_nmos w={bias_cas_wf*bias_cd_ng} l={bias_cas_l} ng=
 XRV VR VSS VSS rppd w={bias_rv_w} l={bias_rv_l}  $ puts M1's drain near bias_vdr
 XCVCAS VCAS VSS cap_cmim w={bias_cvc_w} l={bias_cvc_w}  $ holds VCAS while the cascode gates recharge
 * VBD, detector sink bias
-XMPD VBD PG VDD VDD sg13_lv_pmos w={bias_pwf*bias_png_d} l={bias_pl} ng={bias_png_d}  $ one finger, 1 uA
-XMBD VBD VBD VSS VSS sg13_lv_nmos w=1u l=2u ng=1  $ 1 uA unit of the detector sinks
+XMPD VBD PG VDD VDD sg13_lv_pmos w={bias_pwf*bias_png_d} l={bias_pl} ng={bias_png_d}  $ one finger a 1 uA unit
+XMBD VBD VBD VSS VSS sg13_lv_nmos w={bias_bd_ng*1e-6} l=2u ng={bias_bd_ng}  $ 1 uA units of the detector sinks, stiff against the sink switching
 .ends twiga_bias

@@ -1,23 +1,72 @@
-* twiga_cmp: PMOS-input StrongARM latch with NOR output latch
+* twiga_cmp: three auto-zeroed preamplifier stages ahead of a PMOS-input StrongARM with NOR output latch
 
-.subckt twiga_cmp INP INN CLK AZ OUTP OUTN VDD VSS
+.subckt twiga_cmp INP INN CLK AZ OUTP OUTN EN VBD VDD VSS
+
+* The bias branch and VREF stay on with TEST low, because a VBD sink that is switched
+* moves its channel charge onto VBD and the detector's levels drift for hundreds of ns.
+* With TEST low the tails are cut by series switches instead.
+XBS VBP VBD VSS VSS sg13_lv_nmos w={cmp_bsw} l=2u ng={cmp_bsng} as={cmp_bs_as} ad={cmp_bs_ad} ps={cmp_bs_ps} pd={cmp_bs_pd}  $ VBD sink units
+XBD VBP VBP VDD VDD sg13_lv_pmos w={cmp_dw} l={cmp_ml} ng={cmp_dng} as={cmp_d_as} ad={cmp_d_ad} ps={cmp_d_ps} pd={cmp_d_pd}  $ mirror diode
+XBC VBP VDD cap_cmim w=5u l=5u  $ keeps the tails steady through the strobe
+XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
+XENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Stages 2 and 3 and the latch sit on VREF while AZ is high. The reference carries mirror
+* current in rppd, so it tracks the preamplifier loads' drop over corners.
+XRM VREF VBP VDD VDD sg13_lv_pmos w={cmp_rw} l={cmp_ml} ng={cmp_rng} as={cmp_r_as} ad={cmp_r_ad} ps={cmp_r_ps} pd={cmp_r_pd}
+XRR VREF VSS VSS rppd w=0.5u l={cmp_rref_l}  $ common mode near the detector level
+XRC VREF VSS cap_cmim w={cmp_cref} l={cmp_cref}  $ takes the reset switches' charge
+
+* stage 1, from the inputs
+XT1 S1 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
+XS1 T1 ENB S1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ cuts the tail with TEST low, drops a few mV
+XP1A A1N INP T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ weak inversion, offset stored
+XP1B A1P INN T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
+XL1A A1N VSS VSS rppd w=0.5u l={cmp_rl_l}  $ stage gain
+XL1B A1P VSS VSS rppd w=0.5u l={cmp_rl_l}
+
+* first offset store
+XC1P A1P G2P cap_cmim w={cmp_cc1} l={cmp_cc1}  $ large against the next stage's gates
+XC1N A1N G2N cap_cmim w={cmp_cc1} l={cmp_cc1}
+XZ1P G2P AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, little charge to inject
+XZ1N G2N AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* stage 2
+XT2 S2 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
+XS2 T2 ENB S2 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP2A A2N G2P T2 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ same as stage 1
+XP2B A2P G2N T2 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
+XL2A A2N VSS VSS rppd w=0.5u l={cmp_rl_l}
+XL2B A2P VSS VSS rppd w=0.5u l={cmp_rl_l}
+
+* second offset store
+XC2P A2P G3P cap_cmim w={cmp_cc1} l={cmp_cc1}
+XC2N A2N G3N cap_cmim w={cmp_cc1} l={cmp_cc1}
+XZ2P G3P AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XZ2N G3N AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* stage 3
+XT3 S3 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
+XS3 T3 ENB S3 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP3A A3N G3P T3 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
+XP3B A3P G3N T3 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
+XL3A A3N VSS VSS rppd w=0.5u l={cmp_rl_l}
+XL3B A3P VSS VSS rppd w=0.5u l={cmp_rl_l}
+
+* third offset store, in front of the latch
+XC3P A3P GP cap_cmim w={cmp_cc2} l={cmp_cc2}  $ large against the latch gates
+XC3N A3N GN cap_cmim w={cmp_cc2} l={cmp_cc2}
+XZ3P GP AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XZ3N GN AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * clock inverter
 XCKN CKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives six reset gates and the tail
 XCKP CKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ rise and fall alike
 
-* The pair's gate charge moves by tens of fC when the tail turns on. INN is a hold capacitor
-* behind a resistive bottom plate and INP a driven node, so each gate has its own RC section and
-* both take the same kick during the decision.
-XRIP INP GP VSS rhigh w=0.5u l={cmp_riso_l}  $ slow against the decision, fast against 12 cycles
-XRIN INN GN VSS rhigh w=0.5u l={cmp_riso_l}
-XCIP GP VSS cap_cmim w={cmp_ciso} l={cmp_ciso}  $ a tenth of the hold capacitor, so a threshold keeps 0.87 of its step
-XCIN GN VSS cap_cmim w={cmp_ciso} l={cmp_ciso}
-
 * tail and input pair
 XTAIL TAIL CKB VDD VDD sg13_lv_pmos w={cmp_tw} l=0.13u as={cmp_t_as} ad={cmp_t_ad} ps={cmp_t_ps} pd={cmp_t_pd}  $ off with CLK low, no static current
-XINP P GP TAIL VDD sg13_lv_pmos w={cmp_pw} l={cmp_pl} as={cmp_p_as} ad={cmp_p_ad} ps={cmp_p_ps} pd={cmp_p_pd}  $ area for the offset budget
-XINN Q GN TAIL VDD sg13_lv_pmos w={cmp_pw} l={cmp_pl} as={cmp_p_as} ad={cmp_p_ad} ps={cmp_p_ps} pd={cmp_p_pd}  $ well on VDD, so the floating tail does not pull the gates
+XINP P GP TAIL VDD sg13_lv_pmos w={cmp_pw} l={cmp_pl} as={cmp_p_as} ad={cmp_p_ad} ps={cmp_p_ps} pd={cmp_p_pd}
+XINN Q GN TAIL VDD sg13_lv_pmos w={cmp_pw} l={cmp_pl} as={cmp_p_as} ad={cmp_p_ad} ps={cmp_p_ps} pd={cmp_p_pd}
 
 * regenerative latch
 XLPX X Y P VDD sg13_lv_pmos w={cmp_lpw} l=0.13u as={cmp_lp_as} ad={cmp_lp_ad} ps={cmp_lp_ps} pd={cmp_lp_pd}  $ passes P to X

@@ -29,7 +29,7 @@ DESIGN = {
     "rv_w": 1e-6,                           # RV, rppd, whose length follows from bias_vdr and bias_ic
     "vdr": 0.26,                            # bias_ic * RV: M1's drain voltage at tt (V)
     # VBD
-    "ibd": 1e-6,
+    "ibd": 8e-6,        # eight 1 uA units, so VBD recovers in tens of ns from the kick when TEST rises
     # decoupling, cap_cmim (about 1.5 fF/um2): VB1 and VCAS about 2.4 pF each (VCAS recharges the core's
     # cascode gate capacitors, about 0.5 pF a segment, at each code change)
     "cvb_w": 40e-6, "cvc_w": 40e-6,
@@ -52,7 +52,8 @@ REASONS = {
     "bias_ic": "VCAS diode current at the core cascode density",
     "bias_vdr": "M1 drain voltage at tt, bias_ic * RV",
     "bias_rv_l": "rppd RV from bias_vdr",
-    "bias_ibd": "detector sink bias, w=1u l=2u",
+    "bias_ibd": "detector sink bias, units of w=1u l=2u",
+    "bias_bd_ng": "VBD diode, one finger of w=1u l=2u a unit",
     "bias_cvb_w": "cap_cmim on VB1, about 2.4 pF",
     "bias_cvc_w": "cap_cmim on VCAS, about 2.4 pF",
 }
@@ -93,6 +94,7 @@ def params(design=None):
         # rppd at tt: 260 ohm/sq and 35 ohm um a head
         ("bias_rv_l", f"{{max(2e-6, (bias_vdr/bias_ic - 2*{RPPD_HEAD:g}e-6/bias_rv_w)*(bias_rv_w+6e-9)/{RPPD_SHEET:g})}}"),
         ("bias_ibd", f"{d['ibd']:g}"),
+        ("bias_bd_ng", f"{round(d['ibd'] / 1e-6):d}"),
         ("bias_cvb_w", f"{d['cvb_w']:g}"), ("bias_cvc_w", f"{d['cvc_w']:g}"),
     ]
     return [(name, value, REASONS.get(name, "")) for name, value in out]

@@ -1,32 +1,63 @@
-"""Sizes of the StrongARM comparator twiga_cmp (parameters cmp_*)."""
+"""Sizes of the auto-zeroed comparator twiga_cmp (parameters cmp_*)."""
 
 import math
 import sys
 
 from twiga.junctions import junction_params
 
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
 # kit mismatch, sigma of delvto times sqrt(W L), volt metre
 PMOS_AVT = 2.2e-3 * 1e-6
 
+RPPD_SHEET = 260.0     # ohm/sq at w=0.5u
+CMIM_AREA = 1.5e-3     # F/m2
+
 DESIGN = {
-    "offset": 1.5e-3,          # input-referred, one sigma
-    "pair_share": 0.8,         # part of the offset budget left to the input pair
-    "pair_l": 1.2e-6,
+    "bias": 1e-6,              # one VBD sink unit at tt
+    "bias_units": 2,           # bias branch, always on
+    "reference_units": 1,
+    "tail_units": 8,           # each preamplifier stage
+    "mirror_w": 2e-6,          # PMOS mirror finger, one unit
+    "mirror_l": 0.5e-6,
+    "load_drop": 0.30,         # across each preamplifier load at tt, volts
+    "reference": 0.25,         # VREF at tt, volts
+    "slope": 1.35,             # weak-inversion slope factor of the preamplifier pairs
+    "pre_w": 24e-6,
+    "pre_l": 0.3e-6,
+    "store1": 300e-15,         # offset stores behind stages 1 and 2
+    "store2": 300e-15,         # offset store in front of the latch
+    "reference_c": 150e-15,
+    "latch_offset": 5e-3,      # StrongARM alone, one sigma at ss_hot, inputs near 0.26 V
+    "gate_share1": 0.75,       # store over store plus the next stage's gates
+    "gate_share2": 0.85,       # store over store plus the latch gates
+    "pair_w": 6e-6,
+    "pair_l": 0.6e-6,
     "tail_w": 4e-6,
     "latch_pmos_w": 2e-6,
     "latch_nmos_w": 1e-6,
-    "isolation_r": 50e3,       # rhigh in front of each gate
-    "isolation_c": 100e-15,    # cap_cmim behind it
 }
 
-RHIGH_SHEET = 1490.0   # ohm/sq at w=0.5u, as ngspice gives it
-CMIM_AREA = 1.5e-3     # F/m2
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def pair_area(design=DESIGN):
-    """Least W L of each input device, from the pair's share of the offset budget."""
-    sigma = design["offset"] * design["pair_share"]
-    return 2 * (PMOS_AVT / sigma) ** 2
+def stage_gain(design=DESIGN, temp_c=85.0):
+    """Weak-inversion gain of one resistor-loaded preamplifier stage."""
+    return design["load_drop"] / (design["slope"] * thermal_voltage(temp_c))
+
+
+def preamp_gain(design=DESIGN, temp_c=85.0):
+    """From the comparator inputs to the latch gates, with the stores' capacitive division."""
+    gain = stage_gain(design, temp_c)
+    return gain ** 3 * design["gate_share1"] ** 2 * design["gate_share2"]
+
+
+def latch_residual(design=DESIGN, temp_c=85.0):
+    """The latch's own offset referred to the comparator inputs."""
+    return design["latch_offset"] / preamp_gain(design, temp_c)
 
 
 def pair_offset(w, l):
@@ -35,22 +66,44 @@ def pair_offset(w, l):
 
 def params(lut=None):
     d = DESIGN
-    length = d["pair_l"]
-    width = math.ceil(pair_area(d) / length / 0.5e-6) * 0.5e-6
-    sigma = pair_offset(width, length)
+    tail = d["tail_units"] * d["bias"]
+    load = d["load_drop"] / (tail / 2)
+    reference = d["reference"] / (d["reference_units"] * d["bias"])
+    rppd = lambda ohms: f"{ohms / RPPD_SHEET * 0.5e-6:.3g}"
+    side = lambda farads: f"{math.sqrt(farads / CMIM_AREA):.3g}"
+    mirror = lambda units: f"{units * d['mirror_w']:.3g}"
     return [
-        ("cmp_pw", f"{width:.3g}", f"pair offset {sigma * 1e3:.2f} mV one sigma"),
-        ("cmp_pl", f"{length:.3g}", "long enough to keep the width and input capacitance modest"),
-        *junction_params("cmp_p", width),
+        ("cmp_bsw", f"{d['bias_units'] * 1e-6:.3g}", f"{d['bias_units']:d} uA at tt"),
+        ("cmp_bsng", f"{d['bias_units']:d}", "one finger a unit"),
+        *junction_params("cmp_bs", d["bias_units"] * 1e-6, d["bias_units"]),
+        ("cmp_ml", f"{d['mirror_l']:.3g}", "short, so the tail gates charge fast; matching is not needed"),
+        ("cmp_dw", mirror(d["bias_units"]), "mirror diode"),
+        ("cmp_dng", f"{d['bias_units']:d}", "one finger a unit"),
+        *junction_params("cmp_d", d["bias_units"] * d["mirror_w"], d["bias_units"]),
+        ("cmp_rw", mirror(d["reference_units"]), f"{d['reference_units'] * d['bias']* 1e6:g} uA"),
+        ("cmp_rng", f"{d['reference_units']:d}", "one finger a unit"),
+        *junction_params("cmp_r", d["reference_units"] * d["mirror_w"], d["reference_units"]),
+        ("cmp_tailw", mirror(d["tail_units"]), f"{tail * 1e6:g} uA a stage at tt"),
+        ("cmp_tailng", f"{d['tail_units']:d}", "one finger a unit"),
+        *junction_params("cmp_tail", d["tail_units"] * d["mirror_w"], d["tail_units"]),
+        ("cmp_rref_l", rppd(reference), f"{reference / 1e3:.0f} kohm, VREF {d['reference']:g} V at tt"),
+        ("cmp_cref", side(d["reference_c"]), f"{d['reference_c'] * 1e15:.0f} fF"),
+        ("cmp_aw", f"{d['pre_w']:.3g}", "wide, near weak inversion at half the tail"),
+        ("cmp_al", f"{d['pre_l']:.3g}", f"offset {pair_offset(d['pre_w'], d['pre_l']) * 1e3:.2f} mV, stored"),
+        *junction_params("cmp_a", d["pre_w"]),
+        ("cmp_rl_l", rppd(load), f"{load / 1e3:.0f} kohm, gain {stage_gain(d):.1f} a stage at 85 C in weak inversion"),
+        ("cmp_cc1", side(d["store1"]), f"{d['store1'] * 1e15:.0f} fF"),
+        ("cmp_cc2", side(d["store2"]), f"{d['store2'] * 1e15:.0f} fF"),
+        ("cmp_pw", f"{d['pair_w']:.3g}",
+         f"latch residual {latch_residual(d) * 1e3:.3f} mV at the inputs, gain {preamp_gain(d):.0f}"),
+        ("cmp_pl", f"{d['pair_l']:.3g}", "gates small against the store"),
+        *junction_params("cmp_p", d["pair_w"]),
         ("cmp_tw", f"{d['tail_w']:.3g}", "decides in well under a nanosecond"),
         *junction_params("cmp_t", d["tail_w"]),
         ("cmp_lpw", f"{d['latch_pmos_w']:.3g}", "regeneration"),
         *junction_params("cmp_lp", d["latch_pmos_w"]),
         ("cmp_lnw", f"{d['latch_nmos_w']:.3g}", "regeneration"),
         *junction_params("cmp_ln", d["latch_nmos_w"]),
-        ("cmp_riso_l", f"{d['isolation_r'] / RHIGH_SHEET * 0.46e-6:.3g}",
-         f"{d['isolation_r'] / 1e3:.0f} kohm, {d['isolation_r'] * d['isolation_c'] * 1e9:.0f} ns with the capacitor"),
-        ("cmp_ciso", f"{math.sqrt(d['isolation_c'] / CMIM_AREA):.3g}", f"{d['isolation_c'] * 1e15:.0f} fF"),
     ]
 
 

@@ -1,0 +1,133 @@
+"""Known answers for twiga/detmc.py, the reduction of the detmc bench's trials."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from twiga import detmc  # noqa: E402
+
+HEADER = "trial amp_v step_mv clo chi\n"
+
+
+def write(path, trials, noise=0.1):
+    text = HEADER + "".join(f"trial {a} {s} {c} {h}\n" for a, s, c, h in trials)
+    if noise is not None:
+        text += f"preamp_noise_mv {noise}\n"
+    path.write_text(text)
+    return path
+
+
+def bisection(threshold_mv, gain=20.0, large=0.03, count=9):
+    """Trials as the deck makes them, for a step of gain * amp^2 volts and a given threshold."""
+    lo, hi, trials = 0.0, large ** 2, []
+    for k in range(count):
+        square = 0.0 if k == 0 else hi if k == 1 else 0.5 * (lo + hi)
+        step = gain * square * 1e3
+        clo = int(step > threshold_mv)
+        trials.append((math.sqrt(square), step, clo, 0))
+        if k > 1:
+            lo, hi = (lo, square) if clo else (square, hi)
+    return trials
+
+
+def test_known_threshold(tmp_path):
+    trials, noise = detmc.read_record(write(tmp_path / "r.txt", bisection(2.0)))
+    thr, resolution = detmc.threshold(trials)
+    assert resolution < 0.3
+    assert abs(thr - 2.0) <= resolution / 2
+    assert noise == 0.1
+
+
+def test_order_of_trials_does_not_matter(tmp_path):
+    trials = bisection(3.1)
+    forward = detmc.threshold(trials)
+    backward = detmc.threshold([trials[0], trials[1]] + trials[:1:-1])
+    assert forward == backward
+    assert abs(forward[0] - 3.1) < 0.2
+
+
+def test_threshold_takes_the_largest_low_and_smallest_high():
+    trials = [(0, 0.0, 0, 0), (0.03, 18.0, 1, 0), (0.01, 2.0, 0, 0), (0.02, 8.0, 1, 0), (0.015, 4.5, 1, 0), (0.012, 2.9, 0, 0)]
+    assert detmc.threshold(trials) == pytest.approx((3.7, 1.6))
+    swapped = [trials[0], trials[1], trials[5], trials[4], trials[3], trials[2]]
+    assert detmc.threshold(swapped) == pytest.approx((3.7, 1.6))
+
+
+def test_noise_counts_the_preamplifier_twice_and_ktc():
+    ktc_only = detmc.noise_sigma(0.0, 1e-12, 27.0)
+    assert ktc_only == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12) * 1e3)
+    assert detmc.noise_sigma(0.3, 1e9, 27.0) == pytest.approx(0.3 * math.sqrt(2), rel=1e-6)
+    figures = detmc.figures(bisection(2.0), 0.05, 1e-12, 85.0)
+    assert figures["thr_lo_low_mv"] == pytest.approx(figures["thr_lo_mv"] - 3 * figures["noise_mv"])
+    assert figures["thr_lo_high_mv"] == pytest.approx(figures["thr_lo_mv"] + 3 * figures["noise_mv"])
+    assert figures["zero_step_clo"] == 0 and figures["large_step_clo"] == 1
+
+
+def test_hold_capacitance_from_params(tmp_path):
+    params = tmp_path / "p.spice"
+    params.write_text(".param det_ch=1e-05\n.param det_ct=2.58e-05  $ 1000 fF\n")
+    assert detmc.hold_capacitance(params) == pytest.approx(1.5e-3 * 2.58e-5 ** 2)
+    params.write_text(".param det_ch=1e-05\n")
+    with pytest.raises(detmc.DetmcError):
+        detmc.hold_capacitance(params)
+
+
+@pytest.mark.parametrize("trials", [
+    [(0, 0.0, 1, 0), (0.03, 18.0, 1, 0), (0.01, 2.0, 1, 0)],      # high at the zero step
+    [(0, 0.0, 0, 0), (0.03, 18.0, 0, 0), (0.01, 2.0, 0, 0)],      # low at the large step
+    [(0, 0.0, 0, 0), (0.03, 18.0, 1, 0), (0.01, 2.0, 1, 0), (0.012, 3.0, 0, 0)],  # not monotonic
+])
+def test_unusable_decisions_fail(trials):
+    with pytest.raises(detmc.DetmcError):
+        detmc.threshold(trials)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "trial 0 0 0 0\n",
+    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\n",                              # cut short, no noise
+    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\ntrial 0.01 2 0 0\n",             # no noise row
+    HEADER + "trial 0 0.0 0 0\ntrial 0.03 nan 1 0\ntrial 0.01 2 0 0\npreamp_noise_mv 0.1\n",
+    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 2 0\ntrial 0.01 2 0 0\npreamp_noise_mv 0.1\n",
+    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\nError: timestep too small\npreamp_noise_mv 0.1\n",
+])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "r.txt"
+    path.write_text(text)
+    with pytest.raises(detmc.DetmcError):
+        detmc.read_record(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(detmc.DetmcError):
+        detmc.read_record(tmp_path / "absent.txt")
+
+
+def run_main(folder, temp="85"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_TEMP", None)
+    if temp is not None:
+        env["SIGNOFF_TEMP"] = temp
+    return subprocess.run([sys.executable, "-m", "twiga.detmc"], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_main_prints_figures(tmp_path):
+    write(tmp_path / detmc.RECORD, bisection(2.0), noise=0.05)
+    result = run_main(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert abs(float(values["thr_lo_mv"]) - 2.0) < 0.2
+    assert float(values["thr_lo_low_mv"]) < float(values["thr_lo_mv"]) < float(values["thr_lo_high_mv"])
+    assert "estimate" in result.stdout
+
+
+def test_main_fails_without_record_or_temperature(tmp_path):
+    assert run_main(tmp_path).returncode != 0
+    write(tmp_path / detmc.RECORD, bisection(2.0))
+    assert run_main(tmp_path, temp=None).returncode != 0

@@ -1,0 +1,119 @@
+"""Effective low threshold of one detmc sample, from the trials that the deck records."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+CMIM_AREA = 1.5e-3          # F/m2
+RECORD = "detmc_trials.txt"
+PARAMS = Path("spice/twiga_params.spice")
+SIGMAS = 3
+
+
+class DetmcError(Exception):
+    """A record that gives no threshold."""
+
+
+def read_record(path):
+    """([(amp, step_mv, clo, chi), ...], preamp noise in mV) from the deck's record."""
+    path = Path(path)
+    if not path.is_file():
+        raise DetmcError(f"{path}: no such file (did the deck's trials run?)")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != ["trial", "amp_v", "step_mv", "clo", "chi"]:
+        raise DetmcError(f"{path}: the header line is missing")
+    trials, noise = [], None
+    for number, words in enumerate(lines[1:], 2):
+        try:
+            if words[0] == "trial" and len(words) == 5:
+                amp, step = float(words[1]), float(words[2])
+                clo, chi = (int(float(word)) for word in words[3:])
+                if clo not in (0, 1) or chi not in (0, 1) or not (math.isfinite(amp) and math.isfinite(step)):
+                    raise ValueError
+                trials.append((amp, step, clo, chi))
+            elif words[0] == "preamp_noise_mv" and len(words) == 2 and noise is None:
+                noise = float(words[1])
+                if not math.isfinite(noise) or noise < 0:
+                    raise ValueError
+            else:
+                raise ValueError
+        except ValueError:
+            raise DetmcError(f"{path}:{number}: not a trial or noise row: {' '.join(words)[:80]!r}") from None
+    if len(trials) < 3:
+        raise DetmcError(f"{path}: {len(trials)} trials; the record is cut short")
+    if noise is None:
+        raise DetmcError(f"{path}: the preamplifier noise row is missing")
+    return trials, noise
+
+
+def threshold(trials):
+    """(threshold, resolution) in mV: the middle of the gap between the largest step that
+    left CLO low and the smallest step that set it."""
+    low = [step for _, step, clo, _ in trials if not clo]
+    high = [step for _, step, clo, _ in trials if clo]
+    if not low:
+        raise DetmcError("CLO is high at every trial, the zero step included: the threshold lies below the zero step")
+    if not high:
+        raise DetmcError("CLO is low at every trial, the large step included: the threshold lies above the large step")
+    below, above = max(low), min(high)
+    if below >= above:
+        raise DetmcError(f"decisions are not monotonic in the step: CLO low at {below:.4f} mV, high at {above:.4f} mV")
+    return 0.5 * (below + above), above - below
+
+
+def hold_capacitance(params_path=PARAMS):
+    """Threshold hold capacitor from det_ct, the side of its square cap_cmim."""
+    text = Path(params_path).read_text()
+    match = re.search(r"^\.param\s+det_ct\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+    if not match:
+        raise DetmcError(f"{params_path}: det_ct not found")
+    return CMIM_AREA * float(match.group(1)) ** 2
+
+
+def noise_sigma(preamp_mv, hold_farads, temp_c):
+    """Comparison noise in mV, one sigma. The preamplifier's noise counts twice, once stored
+    at the end of the auto-zero and once at the decision, and the hold adds kT/C."""
+    ktc = BOLTZMANN * (temp_c + 273.15) / hold_farads
+    return math.sqrt(2 * (preamp_mv * 1e-3) ** 2 + ktc) * 1e3
+
+
+def figures(trials, preamp_mv, hold_farads, temp_c):
+    thr, resolution = threshold(trials)
+    sigma = noise_sigma(preamp_mv, hold_farads, temp_c)
+    return {
+        "thr_lo_mv": thr,
+        "thr_lo_low_mv": thr - SIGMAS * sigma,
+        "thr_lo_high_mv": thr + SIGMAS * sigma,
+        "noise_mv": sigma,
+        "resolution_mv": resolution,
+        "zero_step_mv": trials[0][1],
+        "zero_step_clo": trials[0][2],
+        "large_step_mv": trials[1][1],
+        "large_step_clo": trials[1][2],
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise DetmcError("SIGNOFF_TEMP is not set, so kT/C has no temperature")
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        trials, preamp_mv = read_record(folder / RECORD)
+        result = figures(trials, preamp_mv, hold_capacitance(), temp_c)
+    except (DetmcError, OSError, ValueError) as exc:
+        print(f"twiga.detmc: error: {exc}", file=sys.stderr)
+        return 1
+    print(f"note: noise_mv is an estimate from a .noise run of the first preamplifier stage and "
+          f"kT/C of the hold, not a transient; thr_lo_low_mv and thr_lo_high_mv add {SIGMAS} sigma of it")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
