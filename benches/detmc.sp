@@ -43,7 +43,8 @@ XSTRB strb strb_q vdd 0 sg13g2_buf_1
 * the blocks as the top wires them; Vprobe is the noise input of the low comparator
 Xbias vb1 vcas vbd vdd 0 twiga_bias
 Xdet out test zero trk thref thlo thhi det hlo hhi vbd vdd 0 twiga_det
-Vprobe det detlo 0
+Vprobe det detlo dc 0 ac 1
+.nodeset v(clo)=0 v(clon)=1 v(chi)=0 v(chin)=1
 Xcmplo detlo hlo strb az clo clon test vbd vdd 0 twiga_cmp
 Xcmphi det hhi strb az chi chin test vbd vdd 0 twiga_cmp
 
@@ -51,19 +52,19 @@ Xcmphi det hhi strb az chi chin test vbd vdd 0 twiga_cmp
 
 .control
 set num_threads=1
-save v(det) v(clo) v(chi)
+save v(det) v(hlo) v(clo) v(chi)
 
 * One trial is one transient at tone amplitude amp. The DET step is read 1 ns before the
 * strobe against the level 1 ns before the hold, as the testmode bench reads it.
 * Bisection runs on amp^2, which is nearly linear in the step. A 20 ps step limit
 * resolves the tone in seven points, which moves DET's level a little but not the
 * comparison, since the threshold is read as a DET step.
-let amp_large = 0.025
-let trials = 8
+let amp_large = 0.06
+let trials = 9
 let k = 0
 let lo = 0
 let hi = amp_large^2
-echo "trial amp_v step_mv clo chi" > detmc_trials.txt
+echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
 while k < trials
   if k eq 0
     let sq = 0
@@ -80,12 +81,14 @@ while k < trials
   tran 20p 266n 0 20p
   meas tran held find v(det) at=119n
   meas tran level find v(det) at=249n
+  meas tran hlo_v find v(hlo) at=249n
   meas tran clo_v find v(clo) at=265n
   meas tran chi_v find v(chi) at=265n
   let step_mv = (level - held)*1e3
+  let hlo_mv = (hlo_v - held)*1e3
   let clo_d = clo_v gt 0.5
   let chi_d = chi_v gt 0.5
-  echo "trial $&a $&step_mv $&clo_d $&chi_d" >> detmc_trials.txt
+  echo "trial $&a $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
   if k > 1
     if clo_d
       let hi = sq
@@ -96,15 +99,20 @@ while k < trials
   let k = k + 1
 end
 
-* noise of the low comparator's first stage, referred to its input, with AZ high so that
-* every node has a DC path
+* Noise of the low comparator's first stage with AZ high, so that every node has a DC
+* path. Its output noise is referred to the input by the gain at 1 MHz, because an
+* input-referred total grows without bound above the stage's pole.
 alterparam noisemode = 1
 alterparam amp = 0
 reset
 op
+ac lin 1 1e6 1e6
+let pre_gain = mag(v(xcmplo.a1p) - v(xcmplo.a1n))
+set pre_gain = "$&pre_gain"
+* the integrated totals are the current plot after the noise analysis
 noise v(xcmplo.a1p, xcmplo.a1n) vprobe dec 20 1e6 1e10
-setplot noise2
-let in_mv = sqrt(inoise_total)*1e3
-echo "preamp_noise_mv $&in_mv" >> detmc_trials.txt
+let noise_mv = onoise_total*1e3/$pre_gain
+echo "preamp_noise_mv $&noise_mv" >> detmc_trials.txt
+echo "preamp_gain = $pre_gain"
 .endc
 .end

@@ -11,10 +11,12 @@ XBC VBP VDD cap_cmim w=5u l=5u  $ keeps the tails steady through the strobe
 XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Stages 2 and 3 and the latch sit on VREF while AZ is high. The reference carries mirror
-* current in rppd, so it tracks the preamplifier loads' drop over corners.
-XRM VREF VBP VDD VDD sg13_lv_pmos w={cmp_rw} l={cmp_ml} ng={cmp_rng} as={cmp_r_as} ad={cmp_r_ad} ps={cmp_r_ps} pd={cmp_r_pd}
-XRR VREF VSS VSS rppd w=0.5u l={cmp_rref_l}  $ common mode near the detector level
+* Stages 2 and 3 and the latch sit on VREF while AZ is high. VREF is a replica of one
+* stage output (half a tail into one load), so it follows the outputs' common mode when the
+* tails start and the stores take in little common-mode charge.
+XRM SR VBP VDD VDD sg13_lv_pmos w={cmp_rw} l={cmp_ml} ng={cmp_rng} as={cmp_r_as} ad={cmp_r_ad} ps={cmp_r_ps} pd={cmp_r_pd}  $ half a tail
+XRS VREF ENB SR VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ switched like the tails
+XRR VREF VSS VSS rppd w=0.5u l={cmp_rl_l}  $ same as a stage load
 XRC VREF VSS cap_cmim w={cmp_cref} l={cmp_cref}  $ takes the reset switches' charge
 
 * stage 1, from the inputs
@@ -22,7 +24,7 @@ XT1 S1 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp
 XS1 T1 ENB S1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ cuts the tail with TEST low, drops a few mV
 XP1A A1N INP T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ weak inversion, offset stored
 XP1B A1P INN T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
-XL1A A1N VSS VSS rppd w=0.5u l={cmp_rl_l}  $ stage gain
+XL1A A1N VSS VSS rppd w=0.5u l={cmp_rl_l}  $ gain, and a pole of a few ns so that each auto-zero settles
 XL1B A1P VSS VSS rppd w=0.5u l={cmp_rl_l}
 
 * first offset store
@@ -34,8 +36,8 @@ XZ1N G2N AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * stage 2
 XT2 S2 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
 XS2 T2 ENB S2 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP2A A2N G2P T2 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ same as stage 1
-XP2B A2P G2N T2 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
+XP2A A2N G2P T2 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}  $ smaller than stage 1, light on the store
+XP2B A2P G2N T2 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
 XL2A A2N VSS VSS rppd w=0.5u l={cmp_rl_l}
 XL2B A2P VSS VSS rppd w=0.5u l={cmp_rl_l}
 
@@ -48,8 +50,8 @@ XZ2N G3N AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * stage 3
 XT3 S3 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
 XS3 T3 ENB S3 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP3A A3N G3P T3 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
-XP3B A3P G3N T3 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
+XP3A A3N G3P T3 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
+XP3B A3P G3N T3 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
 XL3A A3N VSS VSS rppd w=0.5u l={cmp_rl_l}
 XL3B A3P VSS VSS rppd w=0.5u l={cmp_rl_l}
 

@@ -5,8 +5,13 @@
 * control inverters
 XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rise and fall alike
-XTKN TKB TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
-XTKP TKB TRK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rise and fall alike
+* TRKE is TRK or TEST low
+XTKN1 TKB TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
+XTKN2 TKB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTKP1 TKM TRK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ two in series
+XTKP2 TKB ENB TKM VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTEN TRKE TKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
+XTEP TRKE TKB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ZB is high only in test mode outside the zero phase. With TEST low the zero switch stays open
 * and the follower gate sits on LP, so OUT does not carry the switch channel and the gate.
@@ -26,10 +31,10 @@ XD2P TRDB TD1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD3N TRD TRDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XD3P TRD TRDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rise and fall alike
 
-* The sinks stay biased and saturated with TEST low: each one's current is steered to VDD
-* instead of cut, because a sink that falls into triode and comes back moves its channel
-* charge onto VBD (about 70 mV at ss_hot, with a recovery of hundreds of ns on 1 uA).
-XBDC VBD VSS cap_cmim w=5u l=5u  $ keeps the sink gates quiet when the switches move
+* The detector runs with TEST low too, and the holds track DET, so that every level has
+* settled when TEST rises. Sinks that were cut or steered with TEST low moved their channel
+* charge onto VBD and left DET slewing from near VDD, over 100 ns at ss_hot.
+XBDC VBD VSS cap_cmim w=5u l=5u  $ keeps the sink gates quiet
 
 * zero clamp
 XZSN IN ZB GM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ OUT sits too high for it to help, so minimum
@@ -52,12 +57,8 @@ XFR DI LP RH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} 
 XCHM MH VSS cap_cmim w={det_ch} l={det_ch}  $ averages the rectified current
 XCHR RH VSS cap_cmim w={det_ch} l={det_ch}  $ same settling as the main node
 XRDG1 MH RH VSS rppd w=0.5u l={det_rdeg1_l}  $ keeps the first stage linear
-XS1M K1M VBD VSS VSS sg13_lv_nmos w={det_s1_w} l={det_sl} as={det_s1_as} ad={det_s1_ad} ps={det_s1_ps} pd={det_s1_pd}  $ long, little change with the OUT step
-XE1M MH EN K1M VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ to the stage with TEST high
-XD1M VDD ENB K1M VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ dump with TEST low
-XS1R K1R VBD VSS VSS sg13_lv_nmos w={det_s1_w} l={det_sl} as={det_s1_as} ad={det_s1_ad} ps={det_s1_ps} pd={det_s1_pd}
-XE1R RH EN K1R VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD1R VDD ENB K1R VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1M MH VBD VSS VSS sg13_lv_nmos w={det_s1_w} l={det_sl} as={det_s1_as} ad={det_s1_ad} ps={det_s1_ps} pd={det_s1_pd}  $ long, little change with the OUT step
+XS1R RH VBD VSS VSS sg13_lv_nmos w={det_s1_w} l={det_sl} as={det_s1_as} ad={det_s1_ad} ps={det_s1_ps} pd={det_s1_pd}
 XRL1M VDD DM VSS rppd w=0.5u l={det_rl1_l}  $ same as the replica side
 XRL1R VDD DI VSS rppd w=0.5u l={det_rl1_l}  $ first-stage gain
 XCDM DM VDD cap_cmim w={det_cd} l={det_cd}  $ holds the main drain quiet at 7 GHz
@@ -68,26 +69,20 @@ XCDR DI VDD cap_cmim w={det_cd} l={det_cd}  $ same load as the main drain
 XGA DA2 DI SA2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ weak inversion
 XGB DO DM SB2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ DO rises with the tone
 XRDG2 SA2 SB2 VSS rppd w=0.5u l={det_rdeg2_l}  $ second-stage gain and range
-XS2A K2A VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
-XE2A SA2 EN K2A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD2A VDD ENB K2A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2B K2B VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
-XE2B SB2 EN K2B VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD2B VDD ENB K2B VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2A SA2 VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
+XS2B SB2 VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
 XRL2A VDD DA2 VSS rppd w=0.5u l={det_rl2_l}  $ same as the DO side
 XRL2B VDD DO VSS rppd w=0.5u l={det_rl2_l}  $ second-stage gain
 
 * DET buffer
 XBF VDD DO DET VSS sg13_lv_nmos w={det_bw} l={det_bl} as={det_b_as} ad={det_b_ad} ps={det_b_ps} pd={det_b_pd}  $ drives the hold and comparator inputs
-XSKB KB VBD VSS VSS sg13_lv_nmos w={det_bsink_w} l=2u as={det_bsink_as} ad={det_bsink_ad} ps={det_bsink_ps} pd={det_bsink_pd}  $ sink units of 1 uA
-XEB DET EN KB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDB VDD ENB KB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSKB DET VBD VSS VSS sg13_lv_nmos w={det_bsink_w} l=2u as={det_bsink_as} ad={det_bsink_ad} ps={det_bsink_ps} pd={det_bsink_pd}  $ sink units of 1 uA
 XCDT DET VSS cap_cmim w={det_ct} l={det_ct}  $ holds DET against the switch edges and the tone ripple
 
 * threshold track-and-hold
-XTLN DET TRK HLO VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ DET stays low enough for an NMOS
+XTLN DET TRKE HLO VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ DET stays low enough for an NMOS
 XTLD HLO TKB HLO VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ dummy takes back the channel charge
-XTHN DET TRK HHI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ DET stays low enough for an NMOS
+XTHN DET TRKE HHI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ DET stays low enough for an NMOS
 XTHD HHI TKB HHI VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ dummy takes back the channel charge
 XCTL HLO BL cap_cmim w={det_ct} l={det_ct}  $ threshold hold, low side
 XCTH HHI BH cap_cmim w={det_ct} l={det_ct}  $ threshold hold, high side

@@ -12,11 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from twiga import detmc  # noqa: E402
 
-HEADER = "trial amp_v step_mv clo chi\n"
+HEADER = "trial amp_v step_mv clo chi hlo_mv\n"
 
 
 def write(path, trials, noise=0.1):
-    text = HEADER + "".join(f"trial {a} {s} {c} {h}\n" for a, s, c, h in trials)
+    text = HEADER + "".join(f"trial {' '.join(str(v) for v in trial)}\n" for trial in trials)
     if noise is not None:
         text += f"preamp_noise_mv {noise}\n"
     path.write_text(text)
@@ -30,7 +30,7 @@ def bisection(threshold_mv, gain=20.0, large=0.03, count=9):
         square = 0.0 if k == 0 else hi if k == 1 else 0.5 * (lo + hi)
         step = gain * square * 1e3
         clo = int(step > threshold_mv)
-        trials.append((math.sqrt(square), step, clo, 0))
+        trials.append((math.sqrt(square), step, clo, 0, 1.9))
         if k > 1:
             lo, hi = (lo, square) if clo else (square, hi)
     return trials
@@ -53,7 +53,7 @@ def test_order_of_trials_does_not_matter(tmp_path):
 
 
 def test_threshold_takes_the_largest_low_and_smallest_high():
-    trials = [(0, 0.0, 0, 0), (0.03, 18.0, 1, 0), (0.01, 2.0, 0, 0), (0.02, 8.0, 1, 0), (0.015, 4.5, 1, 0), (0.012, 2.9, 0, 0)]
+    trials = [(0, 0.0, 0, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 0, 0, 1.9), (0.02, 8.0, 1, 0, 1.9), (0.015, 4.5, 1, 0, 1.9), (0.012, 2.9, 0, 0, 1.9)]
     assert detmc.threshold(trials) == pytest.approx((3.7, 1.6))
     swapped = [trials[0], trials[1], trials[5], trials[4], trials[3], trials[2]]
     assert detmc.threshold(swapped) == pytest.approx((3.7, 1.6))
@@ -79,9 +79,9 @@ def test_hold_capacitance_from_params(tmp_path):
 
 
 @pytest.mark.parametrize("trials", [
-    [(0, 0.0, 1, 0), (0.03, 18.0, 1, 0), (0.01, 2.0, 1, 0)],      # high at the zero step
-    [(0, 0.0, 0, 0), (0.03, 18.0, 0, 0), (0.01, 2.0, 0, 0)],      # low at the large step
-    [(0, 0.0, 0, 0), (0.03, 18.0, 1, 0), (0.01, 2.0, 1, 0), (0.012, 3.0, 0, 0)],  # not monotonic
+    [(0, 0.0, 1, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 1, 0, 1.9)],      # high at the zero step
+    [(0, 0.0, 0, 0, 1.9), (0.03, 18.0, 0, 0, 1.9), (0.01, 2.0, 0, 0, 1.9)],      # low at the large step
+    [(0, 0.0, 0, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 1, 0, 1.9), (0.012, 3.0, 0, 0, 1.9)],  # not monotonic
 ])
 def test_unusable_decisions_fail(trials):
     with pytest.raises(detmc.DetmcError):
@@ -90,12 +90,13 @@ def test_unusable_decisions_fail(trials):
 
 @pytest.mark.parametrize("text", [
     "",
-    "trial 0 0 0 0\n",
-    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\n",                              # cut short, no noise
-    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\ntrial 0.01 2 0 0\n",             # no noise row
-    HEADER + "trial 0 0.0 0 0\ntrial 0.03 nan 1 0\ntrial 0.01 2 0 0\npreamp_noise_mv 0.1\n",
-    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 2 0\ntrial 0.01 2 0 0\npreamp_noise_mv 0.1\n",
-    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\nError: timestep too small\npreamp_noise_mv 0.1\n",
+    "trial 0 0 0 0 0\n",
+    HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 18 1 0 1.9\n",                      # cut short, no noise
+    HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 18 1 0 1.9\ntrial 0.01 2 0 0 1.9\n",   # no noise row
+    HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 nan 1 0 1.9\ntrial 0.01 2 0 0 1.9\npreamp_noise_mv 0.1\n",
+    HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 18 2 0 1.9\ntrial 0.01 2 0 0 1.9\npreamp_noise_mv 0.1\n",
+    HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\ntrial 0.01 2 0 0\npreamp_noise_mv 0.1\n",          # old record, no HLO
+    HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 18 1 0 1.9\nError: timestep too small\npreamp_noise_mv 0.1\n",
 ])
 def test_garbled_record_fails(tmp_path, text):
     path = tmp_path / "r.txt"

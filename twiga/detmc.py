@@ -18,22 +18,22 @@ class DetmcError(Exception):
 
 
 def read_record(path):
-    """([(amp, step_mv, clo, chi), ...], preamp noise in mV) from the deck's record."""
+    """([(amp, step_mv, clo, chi, hlo_mv), ...], preamp noise in mV) from the deck's record."""
     path = Path(path)
     if not path.is_file():
         raise DetmcError(f"{path}: no such file (did the deck's trials run?)")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0] != ["trial", "amp_v", "step_mv", "clo", "chi"]:
+    if not lines or lines[0] != ["trial", "amp_v", "step_mv", "clo", "chi", "hlo_mv"]:
         raise DetmcError(f"{path}: the header line is missing")
     trials, noise = [], None
     for number, words in enumerate(lines[1:], 2):
         try:
-            if words[0] == "trial" and len(words) == 5:
-                amp, step = float(words[1]), float(words[2])
-                clo, chi = (int(float(word)) for word in words[3:])
-                if clo not in (0, 1) or chi not in (0, 1) or not (math.isfinite(amp) and math.isfinite(step)):
+            if words[0] == "trial" and len(words) == 6:
+                amp, step, hlo = float(words[1]), float(words[2]), float(words[5])
+                clo, chi = (int(float(word)) for word in words[3:5])
+                if clo not in (0, 1) or chi not in (0, 1) or not all(map(math.isfinite, (amp, step, hlo))):
                     raise ValueError
-                trials.append((amp, step, clo, chi))
+                trials.append((amp, step, clo, chi, hlo))
             elif words[0] == "preamp_noise_mv" and len(words) == 2 and noise is None:
                 noise = float(words[1])
                 if not math.isfinite(noise) or noise < 0:
@@ -52,8 +52,8 @@ def read_record(path):
 def threshold(trials):
     """(threshold, resolution) in mV: the middle of the gap between the largest step that
     left CLO low and the smallest step that set it."""
-    low = [step for _, step, clo, _ in trials if not clo]
-    high = [step for _, step, clo, _ in trials if clo]
+    low = [trial[1] for trial in trials if not trial[2]]
+    high = [trial[1] for trial in trials if trial[2]]
     if not low:
         raise DetmcError("CLO is high at every trial, the zero step included: the threshold lies below the zero step")
     if not high:
@@ -83,8 +83,11 @@ def noise_sigma(preamp_mv, hold_farads, temp_c):
 def figures(trials, preamp_mv, hold_farads, temp_c):
     thr, resolution = threshold(trials)
     sigma = noise_sigma(preamp_mv, hold_farads, temp_c)
+    held = sum(trial[4] for trial in trials) / len(trials)
     return {
         "thr_lo_mv": thr,
+        "hlo_step_mv": held,
+        "cmp_offset_mv": thr - held,
         "thr_lo_low_mv": thr - SIGMAS * sigma,
         "thr_lo_high_mv": thr + SIGMAS * sigma,
         "noise_mv": sigma,

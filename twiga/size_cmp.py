@@ -16,22 +16,21 @@ CMIM_AREA = 1.5e-3     # F/m2
 
 DESIGN = {
     "bias": 1e-6,              # one VBD sink unit at tt
-    "bias_units": 2,           # bias branch, always on
-    "reference_units": 1,
-    "tail_units": 8,           # each preamplifier stage
+    "bias_units": 4,           # bias branch, always on
+    "tail_units": 24,          # each preamplifier stage
     "mirror_w": 2e-6,          # PMOS mirror finger, one unit
     "mirror_l": 0.5e-6,
     "load_drop": 0.30,         # across each preamplifier load at tt, volts
-    "reference": 0.25,         # VREF at tt, volts
     "slope": 1.35,             # weak-inversion slope factor of the preamplifier pairs
-    "pre_w": 24e-6,
+    "pre_w": 24e-6,            # stage 1
+    "next_w": 12e-6,           # stages 2 and 3
     "pre_l": 0.3e-6,
-    "store1": 300e-15,         # offset stores behind stages 1 and 2
-    "store2": 300e-15,         # offset store in front of the latch
-    "reference_c": 150e-15,
+    "store1": 200e-15,         # offset stores behind stages 1 and 2
+    "store2": 200e-15,         # offset store in front of the latch
+    "reference_c": 200e-15,
     "latch_offset": 5e-3,      # StrongARM alone, one sigma at ss_hot, inputs near 0.26 V
     "gate_share1": 0.75,       # store over store plus the next stage's gates
-    "gate_share2": 0.85,       # store over store plus the latch gates
+    "gate_share2": 0.80,       # store over store plus the latch gates
     "pair_w": 6e-6,
     "pair_l": 0.6e-6,
     "tail_w": 4e-6,
@@ -68,7 +67,6 @@ def params(lut=None):
     d = DESIGN
     tail = d["tail_units"] * d["bias"]
     load = d["load_drop"] / (tail / 2)
-    reference = d["reference"] / (d["reference_units"] * d["bias"])
     rppd = lambda ohms: f"{ohms / RPPD_SHEET * 0.5e-6:.3g}"
     side = lambda farads: f"{math.sqrt(farads / CMIM_AREA):.3g}"
     mirror = lambda units: f"{units * d['mirror_w']:.3g}"
@@ -80,17 +78,18 @@ def params(lut=None):
         ("cmp_dw", mirror(d["bias_units"]), "mirror diode"),
         ("cmp_dng", f"{d['bias_units']:d}", "one finger a unit"),
         *junction_params("cmp_d", d["bias_units"] * d["mirror_w"], d["bias_units"]),
-        ("cmp_rw", mirror(d["reference_units"]), f"{d['reference_units'] * d['bias']* 1e6:g} uA"),
-        ("cmp_rng", f"{d['reference_units']:d}", "one finger a unit"),
-        *junction_params("cmp_r", d["reference_units"] * d["mirror_w"], d["reference_units"]),
+        ("cmp_rw", mirror(d["tail_units"] // 2), "half a tail"),
+        ("cmp_rng", f"{d['tail_units'] // 2:d}", "one finger a unit"),
+        *junction_params("cmp_r", d["tail_units"] // 2 * d["mirror_w"], d["tail_units"] // 2),
         ("cmp_tailw", mirror(d["tail_units"]), f"{tail * 1e6:g} uA a stage at tt"),
         ("cmp_tailng", f"{d['tail_units']:d}", "one finger a unit"),
         *junction_params("cmp_tail", d["tail_units"] * d["mirror_w"], d["tail_units"]),
-        ("cmp_rref_l", rppd(reference), f"{reference / 1e3:.0f} kohm, VREF {d['reference']:g} V at tt"),
         ("cmp_cref", side(d["reference_c"]), f"{d['reference_c'] * 1e15:.0f} fF"),
         ("cmp_aw", f"{d['pre_w']:.3g}", "wide, near weak inversion at half the tail"),
         ("cmp_al", f"{d['pre_l']:.3g}", f"offset {pair_offset(d['pre_w'], d['pre_l']) * 1e3:.2f} mV, stored"),
         *junction_params("cmp_a", d["pre_w"]),
+        ("cmp_bw", f"{d['next_w']:.3g}", "half of stage 1, so the stores see little gate"),
+        *junction_params("cmp_b", d["next_w"]),
         ("cmp_rl_l", rppd(load), f"{load / 1e3:.0f} kohm, gain {stage_gain(d):.1f} a stage at 85 C in weak inversion"),
         ("cmp_cc1", side(d["store1"]), f"{d['store1'] * 1e15:.0f} fF"),
         ("cmp_cc2", side(d["store2"]), f"{d['store2'] * 1e15:.0f} fF"),
