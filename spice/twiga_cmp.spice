@@ -22,10 +22,11 @@ XRC VREF VSS cap_cmim w={cmp_cref} l={cmp_cref}  $ takes the reset switches' cha
 * stage 1, from the inputs
 XT1 S1 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
 XS1 T1 ENB S1 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ cuts the tail with TEST low, drops a few mV
-XP1A A1N INP T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ weak inversion, offset stored
+XP1A A1N INP T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ offset stored, area against flicker noise
 XP1B A1P INN T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}
 XL1A A1N VSS VSS rppd w=0.5u l={cmp_rl_l}  $ gain, and a pole of a few ns so that each auto-zero settles
 XL1B A1P VSS VSS rppd w=0.5u l={cmp_rl_l}
+XCB1 A1P A1N cap_cmim w={cmp_cb} l={cmp_cb}  $ ends the stage 1 noise band near its pole
 
 * first offset store
 XC1P A1P G2P cap_cmim w={cmp_cc1} l={cmp_cc1}  $ large against the next stage's gates
@@ -36,8 +37,8 @@ XZ1N G2N AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * stage 2
 XT2 S2 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
 XS2 T2 ENB S2 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP2A A2N G2P T2 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}  $ smaller than stage 1, light on the store
-XP2B A2P G2N T2 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
+XP2A A2N G2P T2 VDD sg13_lv_pmos w={cmp_bw} l={cmp_bl} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}  $ smaller than stage 1, light on the store
+XP2B A2P G2N T2 VDD sg13_lv_pmos w={cmp_bw} l={cmp_bl} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
 XL2A A2N VSS VSS rppd w=0.5u l={cmp_rl_l}
 XL2B A2P VSS VSS rppd w=0.5u l={cmp_rl_l}
 
@@ -50,8 +51,8 @@ XZ2N G3N AZ VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * stage 3
 XT3 S3 VBP VDD VDD sg13_lv_pmos w={cmp_tailw} l={cmp_ml} ng={cmp_tailng} as={cmp_tail_as} ad={cmp_tail_ad} ps={cmp_tail_ps} pd={cmp_tail_pd}  $ mirror units
 XS3 T3 ENB S3 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP3A A3N G3P T3 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
-XP3B A3P G3N T3 VDD sg13_lv_pmos w={cmp_bw} l={cmp_al} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
+XP3A A3N G3P T3 VDD sg13_lv_pmos w={cmp_bw} l={cmp_bl} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
+XP3B A3P G3N T3 VDD sg13_lv_pmos w={cmp_bw} l={cmp_bl} as={cmp_b_as} ad={cmp_b_ad} ps={cmp_b_ps} pd={cmp_b_pd}
 XL3A A3N VSS VSS rppd w=0.5u l={cmp_rl_l}
 XL3B A3P VSS VSS rppd w=0.5u l={cmp_rl_l}
 

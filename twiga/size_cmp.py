@@ -22,12 +22,14 @@ DESIGN = {
     "mirror_l": 0.5e-6,
     "load_drop": 0.30,         # across each preamplifier load at tt, volts
     "slope": 1.35,             # weak-inversion slope factor of the preamplifier pairs
-    "pre_w": 24e-6,            # stage 1
+    "pre_w": 40e-6,            # stage 1, its flicker noise leads the comparison noise
+    "pre_l": 0.5e-6,
     "next_w": 12e-6,           # stages 2 and 3
-    "pre_l": 0.3e-6,
+    "next_l": 0.3e-6,
     "store1": 200e-15,         # offset stores behind stages 1 and 2
     "store2": 200e-15,         # offset store in front of the latch
     "reference_c": 200e-15,
+    "band_c": 50e-15,          # across the stage 1 outputs
     "latch_offset": 5e-3,      # StrongARM alone, one sigma at ss_hot, inputs near 0.26 V
     "gate_share1": 0.75,       # store over store plus the next stage's gates
     "gate_share2": 0.80,       # store over store plus the latch gates
@@ -88,9 +90,11 @@ def params(lut=None):
         ("cmp_aw", f"{d['pre_w']:.3g}", "wide, near weak inversion at half the tail"),
         ("cmp_al", f"{d['pre_l']:.3g}", f"offset {pair_offset(d['pre_w'], d['pre_l']) * 1e3:.2f} mV, stored"),
         *junction_params("cmp_a", d["pre_w"]),
-        ("cmp_bw", f"{d['next_w']:.3g}", "half of stage 1, so the stores see little gate"),
+        ("cmp_bw", f"{d['next_w']:.3g}", "small, so the stores see little gate"),
+        ("cmp_bl", f"{d['next_l']:.3g}", "noise divided by the stage 1 gain"),
         *junction_params("cmp_b", d["next_w"]),
         ("cmp_rl_l", rppd(load), f"{load / 1e3:.0f} kohm, gain {stage_gain(d):.1f} a stage at 85 C in weak inversion"),
+        ("cmp_cb", side(d["band_c"]), f"{d['band_c'] * 1e15:.0f} fF"),
         ("cmp_cc1", side(d["store1"]), f"{d['store1'] * 1e15:.0f} fF"),
         ("cmp_cc2", side(d["store2"]), f"{d['store2'] * 1e15:.0f} fF"),
         ("cmp_pw", f"{d['pair_w']:.3g}",
