@@ -2,9 +2,9 @@
 
 .subckt twiga_cmp INP INN CLK AZ OUTP OUTN EN VBD VDD VSS
 
-* The bias branch and VREF stay on with TEST low, because a VBD sink that is switched
-* moves its channel charge onto VBD and the detector's levels drift for hundreds of ns.
-* With TEST low the tails are cut by series switches instead.
+* The bias branch stays on with TEST low, because a VBD sink that is switched moves its
+* channel charge onto VBD and the detector's levels drift for hundreds of ns. With TEST
+* low the tails and VREF are cut by series switches instead.
 XBS VBP VBD VSS VSS sg13_lv_nmos w={cmp_bsw} l=2u ng={cmp_bsng} as={cmp_bs_as} ad={cmp_bs_ad} ps={cmp_bs_ps} pd={cmp_bs_pd}  $ VBD sink units
 XBD VBP VBP VDD VDD sg13_lv_pmos w={cmp_dw} l={cmp_ml} ng={cmp_dng} as={cmp_d_as} ad={cmp_d_ad} ps={cmp_d_ps} pd={cmp_d_pd}  $ mirror diode
 XBC VBP VDD cap_cmim w=5u l=5u  $ keeps the tails steady through the strobe

@@ -29,7 +29,7 @@ DESIGN = {
     "rv_w": 1e-6,                           # RV, rppd, whose length follows from bias_vdr and bias_ic
     "vdr": 0.26,                            # bias_ic * RV: M1's drain voltage at tt (V)
     # VBD
-    "ibd": 8e-6,        # eight 1 uA units, so VBD recovers in tens of ns from the kick when TEST rises
+    "ibd": 8e-6,        # eight 1 uA units, a stiff VBD against the edges that the sinks and comparator bias couple in
     # decoupling, cap_cmim (about 1.5 fF/um2): VB1 and VCAS about 2.4 pF each (VCAS recharges the core's
     # cascode gate capacitors, about 0.5 pF a segment, at each code change)
     "cvb_w": 40e-6, "cvc_w": 40e-6,
