@@ -40,12 +40,13 @@ XTRK trk trk_q vdd 0 sg13g2_buf_1
 XAZ az az_q vdd 0 sg13g2_buf_1
 XSTRB strb strb_q vdd 0 sg13g2_buf_1
 
-* the blocks as the top wires them; Vprobe is the noise input of the low comparator
+* the blocks as the top wires them; Iprobe is the noise and gain input of the low comparator
+* and is open in the transient
 Xbias vb1 vcas vbd vdd 0 twiga_bias
 Xdet out test zero trk thref thlo thhi det hlo hhi vbd vdd 0 twiga_det
-Vprobe det detlo dc 0 ac 1
+Iprobe 0 hlo dc 0 ac 1u
 .nodeset v(clo)=0 v(clon)=1 v(chi)=0 v(chin)=1
-Xcmplo detlo hlo strb az clo clon test vbd vdd 0 twiga_cmp
+Xcmplo det hlo strb az clo clon test vbd vdd 0 twiga_cmp
 Xcmphi det hhi strb az chi chin test vbd vdd 0 twiga_cmp
 
 .option method=gear
@@ -107,10 +108,10 @@ alterparam amp = 0
 reset
 op
 ac lin 1 1e6 1e6
-let pre_gain = mag(v(xcmplo.a1p) - v(xcmplo.a1n))
+let pre_gain = mag(v(xcmplo.a1p) - v(xcmplo.a1n))/mag(v(det) - v(hlo))
 set pre_gain = "$&pre_gain"
 * the integrated totals are the current plot after the noise analysis
-noise v(xcmplo.a1p, xcmplo.a1n) vprobe dec 20 1e6 1e10
+noise v(xcmplo.a1p, xcmplo.a1n) iprobe dec 20 1e6 1e10
 let noise_mv = onoise_total*1e3/$pre_gain
 echo "preamp_noise_mv $&noise_mv" >> detmc_trials.txt
 echo "preamp_gain = $pre_gain"
