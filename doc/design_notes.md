@@ -134,3 +134,45 @@ about 27 % more gate capacitance than one device of 14 fingers (96.6 against 75.
 transistor run that it trims to, which puts the sizing back on the extracted match. Raising M1's current
 to 2.4 mA inside the core budget was tried and gave 13.11 dB at tt on the extracted core, slightly less,
 because the wider M1 adds gate capacitance at G, so the current stays at 2.0 mA.
+
+## Cutting the detector's sinks moved VBD
+
+We first kept the sink gates biased with TEST low and cut the sinks at their drains. When TEST rose the
+sinks came out of triode and dumped their channel charge onto VBD, which rose by 70 mV at ss_hot and took
+hundreds of nanoseconds to recover on 1 uA. Steering the sink current into VDD instead still left
+0.8 mV on VBD, and DET slewed down from about 1.05 V for over 100 ns, so the first auto-zero stored the
+lag. The detector now runs with TEST low (steering drew the same current anyway), and the hold switches
+track DET while TEST is low, so nothing is charging when the test starts. The VBD diode is now 8 units
+(8 uA) so that VBD is stiffer. The comparators' own bias diode always runs and their tails are cut in
+series with TEST low, because switching the diode charged the tail gates for about 300 ns.
+
+## The first preamplifier settled too slowly
+
+The first auto-zeroed preamplifier had 75 to 100 kohm loads, a stage-1 pole near 44 ns and an RC
+reference for the stores. The pole left up to 1.9 mV of input error after the 70 ns auto-zero, and the
+reference was kicked to about 0.48 V and took 500 ns to recover. The stages now have 24-unit tails,
+25 kohm loads and 200 fF stores (a pole near 8 ns), and the reference is a replica of one stage output.
+Stage 1 then passed too much noise above its pole (0.195 mV at the input), so its pair grew to 40 fingers
+of 0.5 um and 50 fF across its outputs keeps the noise band near the pole (0.125 mV, `.noise` of the
+first stage in the detmc bench, an estimate).
+
+## A fully loaded bank at the top steering code is unstable
+
+Judging the bank units one after another from B = 111 at S = 000 visits states that the amplifier never
+uses in normal mode. With all three units on at the top steering code mu falls to 0.898 at ss_hot and
+1.005 at ff_cold, and B = 011 gives 1.038 at ss_hot (stab bench, schematic). The sequencer therefore
+judges each unit alone: it tracks with one unit on, removes it and strobes. A unit alone keeps mu at
+1.112 or more, and the stab bench covers those three states.
+
+## The detector's step response has a tail
+
+With no tone, a code change still reads on DET after the settling wait, because the detector's response
+to the DC step at OUT has a tail of roughly 200 ns. At code 3, the largest DC step, the residual after
+24 cycles was -0.53 mV against the 0.1-of-the-smallest-step budget of 0.41 mV (scratch no-tone deck on
+the schematic). The wait after code 3 is 24 cycles.
+
+## The test started on a charging bias
+
+With TEST now low through the operating point, the first-cut detector let DET fall by 227 mV between the
+zero hold and code 0, because its sinks started from 0 V when TEST rose (review D1). The testmode bench
+prints `zero_drift_mv`, the drift of DET across the zero phase, so that a bias still charging shows.
