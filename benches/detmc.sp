@@ -4,11 +4,13 @@ TWIGA detmc: detector and both comparators alone, effective low threshold of one
 
 * OUT at code 0 seen from the detector: the tone on OUT's DC level through RD, the core's
 * share of the OUT capacitance budget and the next stage's gate. out_drop is the drop across
-* RD at code 0.
+* RD at code 0. The tone's amplitude is the voltage of Vamp, so that it can be altered while
+* a transient is paused.
 .param amp=0
 .param out_drop=0.13
 .param noisemode=0
-Vtone tone 0 dc {vdd-out_drop} sin({vdd-out_drop} {amp} 7e9)
+Vamp tone_amp 0 {amp}
+Btone tone 0 v = {vdd-out_drop} + v(tone_amp)*sin(2*pi*7e9*time)
 Rd tone out 190
 Cout out 0 60f
 VDDM vddm 0 {vdd}
@@ -26,14 +28,15 @@ Rthhi thhi_s thhi 1k
 
 * Lines as twiga_ctrl drives them for code 0 on the 100 MHz clock: TEST rises after the
 * operating point, two clocks of synchronizer, then ZERO, TRK and AZ rise at 40 ns. AZ falls
-* one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is high from 250 to
-* 260 ns after the twelve-cycle settle. In noise mode every line but STRB starts high.
+* one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is first high from 180
+* to 190 ns after the five-cycle level wait, then again every 30 ns. In noise mode every line
+* but STRB starts high.
 .param on0={noisemode*vdd}
 Vtest test_q 0 pwl(0 {on0} 10.1n {on0} 10.15n {vdd})
 Vzero zero_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 130.1n {vdd} 130.15n 0)
 Vtrk trk_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 120.1n {vdd} 120.15n 0)
 Vaz az_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 110.1n {vdd} 110.15n 0)
-Vstrb strb_q 0 pwl(0 0 250.1n 0 250.15n {vdd} 260.1n {vdd} 260.15n 0)
+Vstrb strb_q 0 pulse(0 {vdd} 180.1n 50p 50p 9.95n 30n)
 XTEST test test_q vdd 0 sg13g2_buf_1
 XZERO zero zero_q vdd 0 sg13g2_buf_1
 XTRK trk trk_q vdd 0 sg13g2_buf_1
@@ -55,50 +58,135 @@ Xcmphi det hhi strb az chi chin test vbd vdd 0 twiga_cmp
 set num_threads=1
 save v(det) v(hlo) v(clo) v(chi)
 
-* One trial is one transient at tone amplitude amp. The DET step is read 1 ns before the
-* strobe against the level 1 ns before the hold, as the testmode bench reads it.
-* Bisection runs on amp^2, which is nearly linear in the step. A 20 ps step limit
-* resolves the tone in seven points, which moves DET's level a little but not the
-* comparison, since the threshold is read as a DET step.
-let amp_large = 0.06
-let trials = 9
-let k = 0
-let lo = 0
-let hi = amp_large^2
+* The DET step is read 1 ns before a strobe against the level 1 ns before the hold, as the
+* testmode bench reads it, HLO's step at the same time, and the decision 0.8 ns after STRB
+* falls. Every measure has a name of its own, so that a failed one stops the run.
 echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
-while k < trials
-  if k eq 0
-    let sq = 0
-  else
-    if k eq 1
-      let sq = hi
-    else
-      let sq = (lo + hi)/2
+
+* search settings and state, set before the first analysis so that every plot sees them
+let amp_first = 0.0215
+let amp_large = 0.06
+let window_mv = 0.6
+let resolution_mv = 0.1
+let strobes_max = 10
+let zero_step = 0
+let center = 0
+let lo_step = 0
+let hi_step = 1e3
+let sq = 0
+let last = 0
+let j = 0
+let step_mv = 0
+let hlo_mv = 0
+let clo_d = 0
+let chi_d = 0
+let a = 0
+let pause = 0
+let before = 0
+let low_end = 0
+let high_end = 0
+let target = 0
+
+* Zero trial: no tone, so a 50 ps step limit serves. CLO must stay low. HLO's step here is
+* the injected threshold through the hold, which centres the search.
+alterparam amp = 0
+reset
+tran 50p 192n 0 50p
+meas tran held_zero find v(det) at=119n
+meas tran level_zero find v(det) at=179n
+meas tran hlo_zero find v(hlo) at=179n
+meas tran clo_zero find v(clo) at=190.9n
+meas tran chi_zero find v(chi) at=190.9n
+let zero_step = (level_zero - held_zero)*1e3
+let center = (hlo_zero - held_zero)*1e3
+let clo_d = clo_zero gt 0.5
+let chi_d = chi_zero gt 0.5
+echo "trial 0 $&zero_step $&clo_d $&chi_d $&center" >> detmc_trials.txt
+
+* Search: one transient with a 20 ps step limit, which resolves the tone in seven points.
+* Its hold is taken with the first amplitude on, near the threshold at ss_hot. The
+* transient pauses 0.9 ns after each strobe, and the tone's next amplitude is applied
+* there, 18 ns before the next strobe. DET is still moving then, but slowly against the
+* preamplifier's few nanoseconds, and the step is read where the comparator sees it.
+* The amplitudes bisect the DET step between the largest step that left CLO low and the
+* smallest that set it, inside a window of 0.6 mV each side of the centre, widened fourfold
+* when the threshold lies outside, until the gap is at most 0.1 mV. Each amplitude comes from
+* a straight line in amp^2 through the zero trial and the last strobe. The last strobe
+* takes a large tone and must set CLO.
+let lo_step = zero_step
+let sq = amp_first^2
+alterparam amp = $&amp_first
+reset
+let pause = 190.9e-9
+stop when time > $&pause
+tran 20p 462n 0 20p
+meas tran held_search find v(det) at=119n
+
+let j = 0
+while j < strobes_max
+  set t = "$&j"
+  let before = 179e-9 + 30e-9*j
+  let pause = 190.9e-9 + 30e-9*j
+  meas tran level$t find v(det) at=$&before
+  meas tran hlo$t find v(hlo) at=$&before
+  meas tran clo$t find v(clo) at=$&pause
+  meas tran chi$t find v(chi) at=$&pause
+  let step_mv = (level$t - held_search)*1e3
+  let hlo_mv = (hlo$t - held_search)*1e3
+  let clo_d = clo$t gt 0.5
+  let chi_d = chi$t gt 0.5
+  let a = sqrt(sq)
+  echo "trial $&a $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
+  if last
+    break
+  end
+
+  * bracket
+  if clo_d
+    if step_mv < hi_step
+      let hi_step = step_mv
     end
+  else
+    if step_mv > lo_step
+      let lo_step = step_mv
+    end
+  end
+
+  * next amplitude; a tone that moves DET by less than 10 uV ends the search undecided
+  if hi_step - lo_step <= resolution_mv
+    let last = 1
+  end
+  if step_mv - zero_step < 0.01
+    let last = 1
+  end
+  if j eq strobes_max - 2
+    let last = 1
+  end
+  if last
+    let sq = amp_large^2
+  else
+    let low_end = max(lo_step, center - window_mv)
+    let high_end = min(hi_step, center + window_mv)
+    if high_end - low_end < resolution_mv
+      let window_mv = 4*window_mv
+      let low_end = max(lo_step, center - window_mv)
+      let high_end = min(hi_step, center + window_mv)
+    end
+    let target = (low_end + high_end)/2
+    let sq = sq*(target - zero_step)/(step_mv - zero_step)
   end
   let a = sqrt(sq)
-  alterparam amp = $&a
-  reset
-  tran 20p 266n 0 20p
-  meas tran held find v(det) at=119n
-  meas tran level find v(det) at=249n
-  meas tran hlo_v find v(hlo) at=249n
-  meas tran clo_v find v(clo) at=265n
-  meas tran chi_v find v(chi) at=265n
-  let step_mv = (level - held)*1e3
-  let hlo_mv = (hlo_v - held)*1e3
-  let clo_d = clo_v gt 0.5
-  let chi_d = chi_v gt 0.5
-  echo "trial $&a $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
-  if k > 1
-    if clo_d
-      let hi = sq
-    else
-      let lo = sq
-    end
-  end
-  let k = k + 1
+  alter vamp dc = $&a
+  let j = j + 1
+
+  * A stop on time equal to the pause was passed over at some strobes, so each pause is the
+  * first point after its time, and the stop is replaced before every resume.
+  let pause = 190.9e-9 + 30e-9*j
+  delete all
+  stop when time > $&pause
+  resume
 end
+delete all
 
 * Noise of the low comparator's first stage with AZ high, so that every node has a DC
 * path. Its output noise is referred to the input by the gain at 1 MHz, because an

@@ -23,33 +23,59 @@ def write(path, trials, noise=0.1):
     return path
 
 
-def bisection(threshold_mv, gain=20.0, large=0.03, count=9):
+def search(threshold_mv, gain=3.7, center=1.67, large=0.06, window=0.6, resolution=0.1, count=12):
     """Trials as the deck makes them, for a step of gain * amp^2 volts and a given threshold."""
-    lo, hi, trials = 0.0, large ** 2, []
+    trials = []
     for k in range(count):
-        square = 0.0 if k == 0 else hi if k == 1 else 0.5 * (lo + hi)
+        if k == 0:
+            square = 0.0
+        elif k == 1:
+            square = large ** 2
+        else:
+            low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
+            if high_end - low_end < resolution:
+                window *= 4
+                low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
+            target = 0.5 * (low_end + high_end)
+            square = lo_sq + (target - lo_step) * (hi_sq - lo_sq) / (hi_step - lo_step)
         step = gain * square * 1e3
         clo = int(step > threshold_mv)
-        trials.append((math.sqrt(square), step, clo, 0, 1.9))
-        if k > 1:
-            lo, hi = (lo, square) if clo else (square, hi)
+        trials.append((math.sqrt(square), step, clo, 0, center + 0.2 * step / threshold_mv))
+        if k == 0:
+            lo_step, lo_sq = step, square
+        elif k == 1:
+            hi_step, hi_sq = step, square
+        elif clo and step < hi_step:
+            hi_step, hi_sq = step, square
+        elif not clo and step > lo_step:
+            lo_step, lo_sq = step, square
+        if k >= 2 and hi_step - lo_step <= resolution:
+            break
     return trials
 
 
 def test_known_threshold(tmp_path):
-    trials, noise = detmc.read_record(write(tmp_path / "r.txt", bisection(2.0)))
+    trials, noise = detmc.read_record(write(tmp_path / "r.txt", search(2.0)))
     thr, resolution = detmc.threshold(trials)
-    assert resolution < 0.3
+    assert resolution <= 0.1
     assert abs(thr - 2.0) <= resolution / 2
+    assert len(trials) <= 7
     assert noise == 0.1
 
 
-def test_order_of_trials_does_not_matter(tmp_path):
-    trials = bisection(3.1)
+def test_threshold_outside_the_window_is_still_found():
+    for threshold_mv in (0.4, 3.1):
+        thr, resolution = detmc.threshold(search(threshold_mv))
+        assert resolution <= 0.1
+        assert abs(thr - threshold_mv) <= resolution / 2
+
+
+def test_order_of_trials_does_not_matter():
+    trials = search(3.1)
     forward = detmc.threshold(trials)
     backward = detmc.threshold([trials[0], trials[1]] + trials[:1:-1])
     assert forward == backward
-    assert abs(forward[0] - 3.1) < 0.2
+    assert abs(forward[0] - 3.1) < 0.1
 
 
 def test_threshold_takes_the_largest_low_and_smallest_high():
@@ -63,10 +89,32 @@ def test_noise_counts_the_preamplifier_twice_and_ktc():
     ktc_only = detmc.noise_sigma(0.0, 1e-12, 27.0)
     assert ktc_only == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12) * 1e3)
     assert detmc.noise_sigma(0.3, 1e9, 27.0) == pytest.approx(0.3 * math.sqrt(2), rel=1e-6)
-    figures = detmc.figures(bisection(2.0), 0.05, 1e-12, 85.0)
+    figures = detmc.figures(search(2.0), 0.05, 1e-12, 85.0)
     assert figures["thr_lo_low_mv"] == pytest.approx(figures["thr_lo_mv"] - 3 * figures["noise_mv"])
     assert figures["thr_lo_high_mv"] == pytest.approx(figures["thr_lo_mv"] + 3 * figures["noise_mv"])
     assert figures["zero_step_clo"] == 0 and figures["large_step_clo"] == 1
+
+
+def test_hlo_step_comes_from_the_bracketing_trials():
+    trials = [(0, -0.05, 0, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9),
+              (0.0215, 1.7, 0, 0, 1.8)]
+    figures = detmc.figures(trials, 0.0, 1e9, 85.0)
+    assert figures["thr_lo_mv"] == pytest.approx(1.75)
+    assert figures["hlo_step_mv"] == pytest.approx(1.85)
+    assert figures["cmp_offset_mv"] == pytest.approx(-0.1)
+    reordered = [trials[0], trials[1], trials[4], trials[3], trials[2]]
+    assert detmc.figures(reordered, 0.0, 1e9, 85.0)["hlo_step_mv"] == pytest.approx(1.85)
+
+
+@pytest.mark.parametrize("trials", [
+    [(0, 0.0, 1, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9)],  # zero step high
+    [(0, 0.0, 0, 0, 1.6), (0.06, 13.0, 0, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9)],  # large step low
+    [(0.01, 0.4, 0, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9)],  # no zero trial
+    [(0, 0.0, 0, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9)],  # gap of 0.2 mV
+])
+def test_undecided_sample_fails(trials):
+    with pytest.raises(detmc.DetmcError):
+        detmc.figures(trials, 0.05, 1e-12, 85.0)
 
 
 def test_hold_capacitance_from_params(tmp_path):
@@ -119,7 +167,7 @@ def run_main(folder, temp="85"):
 
 
 def test_main_prints_figures(tmp_path):
-    write(tmp_path / detmc.RECORD, bisection(2.0), noise=0.05)
+    write(tmp_path / detmc.RECORD, search(2.0), noise=0.05)
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -130,5 +178,5 @@ def test_main_prints_figures(tmp_path):
 
 def test_main_fails_without_record_or_temperature(tmp_path):
     assert run_main(tmp_path).returncode != 0
-    write(tmp_path / detmc.RECORD, bisection(2.0))
+    write(tmp_path / detmc.RECORD, search(2.0))
     assert run_main(tmp_path, temp=None).returncode != 0

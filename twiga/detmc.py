@@ -11,6 +11,7 @@ CMIM_AREA = 1.5e-3          # F/m2
 RECORD = "detmc_trials.txt"
 PARAMS = Path("spice/twiga_params.spice")
 SIGMAS = 3
+RESOLUTION_MAX_MV = 0.15    # the deck stops its search at 0.1 mV
 
 
 class DetmcError(Exception):
@@ -49,19 +50,37 @@ def read_record(path):
     return trials, noise
 
 
-def threshold(trials):
-    """(threshold, resolution) in mV: the middle of the gap between the largest step that
-    left CLO low and the smallest step that set it."""
-    low = [trial[1] for trial in trials if not trial[2]]
-    high = [trial[1] for trial in trials if trial[2]]
+def check_sanity(trials):
+    """The first trial has no tone and must leave CLO low, the last a large tone and must set it."""
+    zero, large = trials[0], trials[-1]
+    if zero[0] != 0:
+        raise DetmcError(f"the first trial has a tone of {zero[0]} V, not the zero step")
+    if zero[2]:
+        raise DetmcError(f"CLO is high at the zero step ({zero[1]:.4f} mV): the threshold lies below it")
+    if not large[2]:
+        raise DetmcError(f"CLO is low at the large step ({large[1]:.4f} mV): the threshold lies above it")
+
+
+def bounds(trials):
+    """The trial with the largest step that left CLO low and the one with the smallest step that set it."""
+    low = [trial for trial in trials if not trial[2]]
+    high = [trial for trial in trials if trial[2]]
     if not low:
         raise DetmcError("CLO is high at every trial, the zero step included: the threshold lies below the zero step")
     if not high:
         raise DetmcError("CLO is low at every trial, the large step included: the threshold lies above the large step")
-    below, above = max(low), min(high)
-    if below >= above:
-        raise DetmcError(f"decisions are not monotonic in the step: CLO low at {below:.4f} mV, high at {above:.4f} mV")
-    return 0.5 * (below + above), above - below
+    below = max(low, key=lambda trial: trial[1])
+    above = min(high, key=lambda trial: trial[1])
+    if below[1] >= above[1]:
+        raise DetmcError(f"decisions are not monotonic in the step: CLO low at {below[1]:.4f} mV, high at {above[1]:.4f} mV")
+    return below, above
+
+
+def threshold(trials):
+    """(threshold, resolution) in mV: the middle of the gap between the largest step that
+    left CLO low and the smallest step that set it."""
+    below, above = bounds(trials)
+    return 0.5 * (below[1] + above[1]), above[1] - below[1]
 
 
 def hold_capacitance(params_path=PARAMS):
@@ -81,9 +100,14 @@ def noise_sigma(preamp_mv, hold_farads, temp_c):
 
 
 def figures(trials, preamp_mv, hold_farads, temp_c):
+    check_sanity(trials)
     thr, resolution = threshold(trials)
+    if resolution > RESOLUTION_MAX_MV:
+        raise DetmcError(f"the threshold is not decided: the gap between the bracketing steps is "
+                         f"{resolution:.4f} mV, above {RESOLUTION_MAX_MV} mV")
     sigma = noise_sigma(preamp_mv, hold_farads, temp_c)
-    held = sum(trial[4] for trial in trials) / len(trials)
+    below, above = bounds(trials)
+    held = 0.5 * (below[4] + above[4])
     return {
         "thr_lo_mv": thr,
         "hlo_step_mv": held,
@@ -94,8 +118,9 @@ def figures(trials, preamp_mv, hold_farads, temp_c):
         "resolution_mv": resolution,
         "zero_step_mv": trials[0][1],
         "zero_step_clo": trials[0][2],
-        "large_step_mv": trials[1][1],
-        "large_step_clo": trials[1][2],
+        "large_step_mv": trials[-1][1],
+        "large_step_clo": trials[-1][2],
+        "trials": len(trials),
     }
 
 
