@@ -23,34 +23,31 @@ def write(path, trials, noise=0.1):
     return path
 
 
-def search(threshold_mv, gain=3.7, center=1.67, large=0.06, window=0.6, resolution=0.1, count=12):
+def search(threshold_mv, gain=3.7, center=1.67, first=0.0215, large=0.06, window=0.6, resolution=0.1, strobes=10):
     """Trials as the deck makes them, for a step of gain * amp^2 volts and a given threshold."""
-    trials = []
-    for k in range(count):
-        if k == 0:
-            square = 0.0
-        elif k == 1:
-            square = large ** 2
-        else:
-            low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
-            if high_end - low_end < resolution:
-                window *= 4
-                low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
-            target = 0.5 * (low_end + high_end)
-            square = lo_sq + (target - lo_step) * (hi_sq - lo_sq) / (hi_step - lo_step)
-        step = gain * square * 1e3
+    zero_step = -0.05
+    trials = [(0, zero_step, 0, 0, center)]
+    lo_step, hi_step, square, last = zero_step, 1e3, first ** 2, False
+    for j in range(strobes):
+        step = zero_step + gain * square * 1e3
         clo = int(step > threshold_mv)
-        trials.append((math.sqrt(square), step, clo, 0, center + 0.2 * step / threshold_mv))
-        if k == 0:
-            lo_step, lo_sq = step, square
-        elif k == 1:
-            hi_step, hi_sq = step, square
-        elif clo and step < hi_step:
-            hi_step, hi_sq = step, square
-        elif not clo and step > lo_step:
-            lo_step, lo_sq = step, square
-        if k >= 2 and hi_step - lo_step <= resolution:
+        trials.append((math.sqrt(square), step, clo, 0, center + 0.1 * step / threshold_mv))
+        if last:
             break
+        if clo:
+            hi_step = min(hi_step, step)
+        else:
+            lo_step = max(lo_step, step)
+        last = hi_step - lo_step <= resolution or j == strobes - 2
+        if last:
+            square = large ** 2
+            continue
+        low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
+        if high_end - low_end < resolution:
+            window *= 4
+            low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
+        target = 0.5 * (low_end + high_end)
+        square *= (target - zero_step) / (step - zero_step)
     return trials
 
 
@@ -73,7 +70,7 @@ def test_threshold_outside_the_window_is_still_found():
 def test_order_of_trials_does_not_matter():
     trials = search(3.1)
     forward = detmc.threshold(trials)
-    backward = detmc.threshold([trials[0], trials[1]] + trials[:1:-1])
+    backward = detmc.threshold([trials[0]] + trials[:0:-1])
     assert forward == backward
     assert abs(forward[0] - 3.1) < 0.1
 
@@ -96,21 +93,22 @@ def test_noise_counts_the_preamplifier_twice_and_ktc():
 
 
 def test_hlo_step_comes_from_the_bracketing_trials():
-    trials = [(0, -0.05, 0, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9),
-              (0.0215, 1.7, 0, 0, 1.8)]
+    trials = [(0, -0.05, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9), (0.0215, 1.7, 0, 0, 1.8),
+              (0.06, 13.0, 1, 0, 2.6)]
     figures = detmc.figures(trials, 0.0, 1e9, 85.0)
     assert figures["thr_lo_mv"] == pytest.approx(1.75)
     assert figures["hlo_step_mv"] == pytest.approx(1.85)
     assert figures["cmp_offset_mv"] == pytest.approx(-0.1)
-    reordered = [trials[0], trials[1], trials[4], trials[3], trials[2]]
+    assert figures["large_step_mv"] == 13.0 and figures["trials"] == 5
+    reordered = [trials[0], trials[2], trials[3], trials[1], trials[4]]
     assert detmc.figures(reordered, 0.0, 1e9, 85.0)["hlo_step_mv"] == pytest.approx(1.85)
 
 
 @pytest.mark.parametrize("trials", [
-    [(0, 0.0, 1, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9)],  # zero step high
-    [(0, 0.0, 0, 0, 1.6), (0.06, 13.0, 0, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9)],  # large step low
-    [(0.01, 0.4, 0, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9)],  # no zero trial
-    [(0, 0.0, 0, 0, 1.6), (0.06, 13.0, 1, 0, 2.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9)],  # gap of 0.2 mV
+    [(0, 0.0, 1, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # zero step high
+    [(0, 0.0, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 0, 0, 2.6)],  # large step low
+    [(0.01, 0.4, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # no zero trial
+    [(0, 0.0, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # gap of 0.2 mV
 ])
 def test_undecided_sample_fails(trials):
     with pytest.raises(detmc.DetmcError):
