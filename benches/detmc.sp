@@ -105,9 +105,11 @@ echo "trial 0 $&zero_step $&clo_d $&chi_d $&center" >> detmc_trials.txt
 
 * Search: one transient with a 20 ps step limit, which resolves the tone in seven points.
 * Its hold is taken with the first amplitude on, near the threshold at ss_hot. The
-* transient pauses 0.9 ns after each strobe, and the tone's next amplitude is applied
-* there, 18 ns before the next strobe. DET is still moving then, but slowly against the
-* preamplifier's few nanoseconds, and the step is read where the comparator sees it.
+* transient pauses 0.8 ns after each strobe falls, and the tone's next amplitude is applied
+* there, 19 ns before the next strobe. DET is still moving then, but slowly against the
+* preamplifier's few nanoseconds, and the step is read where the comparator sees it. A
+* decision leaves no trace in the next one: with a fixed schedule of steps above and below
+* the threshold, the latch input at equal DET steps differed by under 2 uV referred to DET.
 * The amplitudes bisect the DET step between the largest step that left CLO low and the
 * smallest that set it, inside a window of 0.6 mV each side of the centre, widened fourfold
 * when the threshold lies outside, until the gap is at most 0.1 mV. Each amplitude comes from
