@@ -60,7 +60,8 @@ save v(det) v(hlo) v(clo) v(chi)
 
 * The DET step is read 1 ns before a strobe against the level 1 ns before the hold, as the
 * testmode bench reads it, HLO's step at the same time, and the decision 0.8 ns after STRB
-* falls. Every measure has a name of its own, so that a failed one stops the run.
+* falls. Every measure has a name of its own, so that a failed one cannot pass on an earlier
+* value and voids the run instead.
 echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
 
 * search settings and state, set before the first analysis so that every plot sees them
