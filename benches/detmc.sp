@@ -120,6 +120,8 @@ let lo_step = zero_step
 let sq = amp_first^2
 alterparam amp = $&amp_first
 reset
+* The first pause prints "doAnalyses: Too many iterations without convergence", yet the run
+* goes on, and DET up to that pause matches an uninterrupted transient to 0.1 uV.
 let pause = 190.9e-9
 stop when time > $&pause
 tran 20p 462n 0 20p
