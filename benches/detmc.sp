@@ -28,15 +28,17 @@ Rthhi thhi_s thhi 1k
 
 * Lines as twiga_ctrl drives them for code 0 on the 100 MHz clock: TEST rises after the
 * operating point, two clocks of synchronizer, then ZERO, TRK and AZ rise at 40 ns. AZ falls
-* one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is first high from 180
-* to 190 ns after the five-cycle level wait, then again every 30 ns. In noise mode every line
-* but STRB starts high.
+* one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is first high from 250
+* to 260 ns after the twelve-cycle settle, then again every 30 ns. In noise mode every line
+* but STRB starts high. The first strobe waits twelve cycles rather than code 0's five:
+* 50 ns after ZERO falls, the preamplifiers are still coming out of the overload that the
+* hold's threshold step puts on them, and their gain was half that of later strobes.
 .param on0={noisemode*vdd}
 Vtest test_q 0 pwl(0 {on0} 10.1n {on0} 10.15n {vdd})
 Vzero zero_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 130.1n {vdd} 130.15n 0)
 Vtrk trk_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 120.1n {vdd} 120.15n 0)
 Vaz az_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 110.1n {vdd} 110.15n 0)
-Vstrb strb_q 0 pulse(0 {vdd} 180.1n 50p 50p 9.95n 30n)
+Vstrb strb_q 0 pulse(0 {vdd} 250.1n 50p 50p 9.95n 30n)
 XTEST test test_q vdd 0 sg13g2_buf_1
 XZERO zero zero_q vdd 0 sg13g2_buf_1
 XTRK trk trk_q vdd 0 sg13g2_buf_1
@@ -88,16 +90,17 @@ let low_end = 0
 let high_end = 0
 let target = 0
 
-* Zero trial: no tone, so a 50 ps step limit serves. CLO must stay low. HLO's step here is
-* the injected threshold through the hold, which centres the search.
+* Zero trial: no tone, and DET sits 1.7 mV below HLO, far from balance, so a 100 ps step
+* limit serves. CLO must stay low. HLO's step here is the injected threshold through the
+* hold, which centres the search.
 alterparam amp = 0
 reset
-tran 50p 192n 0 50p
+tran 100p 262n 0 100p
 meas tran held_zero find v(det) at=119n
-meas tran level_zero find v(det) at=179n
-meas tran hlo_zero find v(hlo) at=179n
-meas tran clo_zero find v(clo) at=190.9n
-meas tran chi_zero find v(chi) at=190.9n
+meas tran level_zero find v(det) at=249n
+meas tran hlo_zero find v(hlo) at=249n
+meas tran clo_zero find v(clo) at=260.9n
+meas tran chi_zero find v(chi) at=260.9n
 let zero_step = (level_zero - held_zero)*1e3
 let center = (hlo_zero - held_zero)*1e3
 let clo_d = clo_zero gt 0.5
@@ -122,16 +125,16 @@ alterparam amp = $&amp_first
 reset
 * The first pause prints "doAnalyses: Too many iterations without convergence", yet the run
 * goes on, and DET up to that pause matches an uninterrupted transient to 0.1 uV.
-let pause = 190.9e-9
+let pause = 260.9e-9
 stop when time > $&pause
-tran 20p 462n 0 20p
+tran 20p 532n 0 20p
 meas tran held_search find v(det) at=119n
 
 let j = 0
 while j < strobes_max
   set t = "$&j"
-  let before = 179e-9 + 30e-9*j
-  let pause = 190.9e-9 + 30e-9*j
+  let before = 249e-9 + 30e-9*j
+  let pause = 260.9e-9 + 30e-9*j
   meas tran level$t find v(det) at=$&before
   meas tran hlo$t find v(hlo) at=$&before
   meas tran clo$t find v(clo) at=$&pause
@@ -186,7 +189,7 @@ while j < strobes_max
 
   * A stop on time equal to the pause was passed over at some strobes, so each pause is the
   * first point after its time, and the stop is replaced before every resume.
-  let pause = 190.9e-9 + 30e-9*j
+  let pause = 260.9e-9 + 30e-9*j
   delete all
   stop when time > $&pause
   resume
