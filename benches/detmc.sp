@@ -124,7 +124,8 @@ let sq = amp_first^2
 alterparam amp = $&amp_first
 reset
 * The first pause prints "doAnalyses: Too many iterations without convergence", yet the run
-* goes on, and DET up to that pause matches an uninterrupted transient to 0.1 uV.
+* goes on. Where this was checked, DET and HLO before the first pause matched those of an
+* uninterrupted transient to 0.1 uV.
 let pause = 260.9e-9
 stop when time > $&pause
 tran 20p 532n 0 20p
