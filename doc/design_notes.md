@@ -176,3 +176,29 @@ the schematic). The wait after code 3 is 24 cycles.
 With TEST now low through the operating point, the first-cut detector let DET fall by 227 mV between the
 zero hold and code 0, because its sinks started from 0 V when TEST rose (review D1). The testmode bench
 prints `zero_drift_mv`, the drift of DET across the zero phase, so that a bias still charging shows.
+
+## The detmc search was too slow for CI
+
+The first detmc bench spent nine transients of 266 ns at a 20 ps step on each sample, 3.5 to 4 minutes
+of CPU, so 50 samples took about 3 CPU-hours. It now runs one cheap no-tone trial with a 100 ps step and
+then a single 20 ps transient that pauses after each strobe, changes the tone amplitude and resumes,
+bisecting within 0.6 mV of the hold's own threshold step. A sample costs about 77 s of CPU at ss_hot
+with a resolution of 0.1 mV or better, and on the seeds run both ways the two benches agree within the
+old bench's bracket. A coarser step is not an option while the tone is on: at 21.5 mV of tone the DET
+step read 1.65 mV at 20 ps, 0.99 mV at 35 ps and 0.68 mV at 50 ps.
+
+## The comparator recovers slowly from its hold
+
+After the hold the preamplifier chain sits against HLO's threshold step of about 1.8 mV, which
+overloads it. Fifty nanoseconds after ZERO falls its gain from DET minus HLO to the latch was about 73,
+against 152 from 110 ns on. A detmc version that strobed at 180 ns mixed the two states and moved the
+threshold by up to 0.06 mV, so the first strobe stays at the twelve-cycle settle. Comparisons that the
+sequencer makes after a five-cycle wait (code 0 and the bank units) may see a threshold a few hundredths
+of a millivolt away from the detmc figure.
+
+## ngspice pauses in a transient
+
+`stop when time = T` was passed over at the first two pauses of the detmc transient, while
+`stop when time > T`, with `delete all` before each `resume`, paused every time. A vector made with
+`let` after an analysis lives in that analysis's plot and is gone once the next one starts, so the
+search keeps its state in vectors defined before the first analysis.
