@@ -19,33 +19,35 @@ CMIM_AREA = 1.5e-3       # F/m2
 SINK_UNIT = 1e-6
 SINK_LONG = 0.45
 
-# tone at OUT during test mode, peak volts, by corner and code
+# tone at OUT during test mode, peak volts, by corner and code, on the extracted core (its
+# top-code gain sits 1.0 to 1.4 dB below the schematic's)
 AMPLITUDE = {
-    "ss_hot": {"temp": 85.0, "codes": [0.020, 0.028, 0.040, 0.056]},
-    "tt": {"temp": 27.0, "codes": [0.030, 0.042, 0.060, 0.085]},
-    "ff_cold": {"temp": -20.0, "codes": [0.032, 0.045, 0.064, 0.090]},
+    "ss_hot": {"temp": 85.0, "codes": [0.0172, 0.0240, 0.0343, 0.0480]},
+    "tt": {"temp": 27.0, "codes": [0.0261, 0.0365, 0.0522, 0.0740]},
+    "ff_cold": {"temp": -20.0, "codes": [0.0284, 0.0400, 0.0568, 0.0800]},
 }
 
 DESIGN = {
     "slope": 1.35,            # weak-inversion slope factor n of the gain stages
     "rectifier_slope": 1.39,  # 1.85 fitted behind the 4 um switch, times (0.81/0.94)^2, the gate amplitudes at tt
-    "step_target": 10.8e-3,   # least DET step at ss_hot, volts, with the bank held at the code below
+    "follower_share": 0.57,   # of the law's shift, reaches the first stage (0.47 ff_cold to 0.57 ss_hot, detector alone)
+    "step_target": 13.5e-3,   # least DET step at ss_hot, volts, with the bank held at the code below
     "follower_w": 4e-6,
     "follower_l": 0.13e-6,
     "sink_l": 8e-6,
     "stage1_sink_w": 4e-6,
     "stage1_drop": 0.30,      # drop across each first-stage load with no tone, volts
-    "stage1_gain": 2.5,       # differential out over follower difference in
+    "stage1_gain": 6.0,       # differential out over follower difference in
     "stage2_sink_w": 8e-6,
-    "stage2_drop": 0.33,      # 0.40 V at tt, as these sinks sit at a higher drain voltage than SINK_LONG assumes
+    "stage2_drop": 0.40,      # 0.50 V at ss_hot, as these sinks sit at a higher drain voltage than SINK_LONG assumes
     "stage2_w": 4e-6,
     "stage2_l": 0.5e-6,
-    "linear_ratio": 0.8,      # largest share of a stage's current steered at the top code, ff_cold
+    "linear_ratio": 0.85,     # largest share of a stage's current steered at the top code, ff_cold
     "hold": 150e-15,          # follower hold capacitors
     "drain_hold": 50e-15,     # follower drain capacitors
     "lowpass_r": 20e3,
     "lowpass_tau": 1e-9,
-    "buffer_w": 16e-6,
+    "buffer_w": 32e-6,
     "buffer_l": 0.13e-6,
     "buffer_units": 8,
     "track_hold": 1e-12,      # threshold hold capacitors
@@ -77,10 +79,10 @@ def cmim_side(farads):
 
 
 def steps(design=DESIGN):
-    """Follower output per code, and its smallest step, for every corner in AMPLITUDE."""
+    """Follower difference at the first stage per code, and its smallest step, for every corner in AMPLITUDE."""
     out = {}
     for corner, entry in AMPLITUDE.items():
-        shift = follower_shift(entry["codes"], design["rectifier_slope"], entry["temp"])
+        shift = design["follower_share"] * follower_shift(entry["codes"], design["rectifier_slope"], entry["temp"])
         out[corner] = {"shift": shift, "step_min": float(np.min(np.diff(np.concatenate([[0.0], shift]))))}
     return out
 
