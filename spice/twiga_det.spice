@@ -1,4 +1,4 @@
-* twiga_det: follower envelope detector with low-passed replica, DC gain and threshold track-and-hold
+* twiga_det: follower envelope detector with AC-coupled input, replica, DC gain and threshold track-and-hold
 
 .subckt twiga_det IN EN ZERO TRK THREF THLO THHI DET HLO HHI VBD VDD VSS
 
@@ -13,8 +13,7 @@ XTKP2 TKB ENB TKM VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XTEN TRKE TKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XTEP TRKE TKB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ZB is high only in test mode outside the zero phase. With TEST low the zero switch stays open
-* and the follower gate sits on LP, so OUT does not carry the switch channel and the gate.
+* ZB is high only in test mode outside the zero phase
 XZRN ZB ZERO VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XZEN ZB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XZRP ZM ZERO VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ two in series
@@ -36,24 +35,22 @@ XD3P TRD TRDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * charge onto VBD and left DET slewing from near VDD, over 100 ns at ss_hot.
 XBDC VBD VSS cap_cmim w=5u l=5u  $ keeps the sink gates quiet
 
-* zero clamp
-XZSN IN ZB GM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ OUT sits too high for it to help, so minimum
-XZSP GM ZI IN VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ passes 0.81 of the tone to the gate at ss_hot, shared drain on GM
-XZCN GM ZI LP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ DC tie only
-XZCP GM ZB LP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ DC tie only
-
-* replica low-pass
-XLPR IN LP VSS rppd w=0.5u l={det_lpr_l}  $ high enough not to load OUT
-XLPC LP VSS cap_cmim w={det_lpc} l={det_lpc}  $ with the resistor, about 1 ns
+* Both follower gates sit at VDD. The main one takes the tone through CC, so a DC step of
+* OUT at a code change reaches it only as a pulse that dies in a few ns, and the zero switch
+* has VDD as its drive at every code. The switch is open in the zero phase and with TEST low.
+XCC IN CX cap_cmim w={det_cc} l={det_cc}  $ large against the gate node
+XRBX VDD CX VSS rppd w=0.5u l={det_rb_l}  $ DC for CX, light on OUT at 7 GHz
+XZSP GM ZI CX VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ shared drain on the gate side
+XRBG VDD GM VSS rppd w=0.5u l={det_rb_l}  $ holds the gate while the switch is open
 
 * Loads and degeneration are rppd like the bias reference resistor, so the drops and gains
 * track the sink currents over corners.
 
 * The two followers form the first gain stage themselves. Each source holds its rectified
 * level on a capacitor, RDG1 turns the difference into current, and the drain loads return
-* to VDD, so the sources keep their headroom at the lowest OUT.
+* to VDD. The load drop stays small, because the followers' sources sit only a VGS below VDD.
 XFM DM GM MH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} ps={det_f_ps} pd={det_f_pd}  $ weak inversion rectifier
-XFR DI LP RH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} ps={det_f_ps} pd={det_f_pd}  $ same as the main one
+XFR DI VDD RH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} ps={det_f_ps} pd={det_f_pd}  $ same as the main one
 XCHM MH VSS cap_cmim w={det_ch} l={det_ch}  $ averages the rectified current
 XCHR RH VSS cap_cmim w={det_ch} l={det_ch}  $ same settling as the main node
 XRDG1 MH RH VSS rppd w=0.5u l={det_rdeg1_l}  $ keeps the first stage linear
@@ -64,14 +61,13 @@ XRL1R VDD DI VSS rppd w=0.5u l={det_rl1_l}  $ first-stage gain
 XCDM DM VDD cap_cmim w={det_cd} l={det_cd}  $ holds the main drain quiet at 7 GHz
 XCDR DI VDD cap_cmim w={det_cd} l={det_cd}  $ same load as the main drain
 
-* The second stage takes DI minus DM, so the part of the OUT step that the sinks let
-* through the first stage arrives as common mode on both drains and cancels.
-XGA DA2 DI SA2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ weak inversion
+* The second stage takes DI minus DM. A load on the DI side took XGA into triode at the top
+* code at ff_cold, so that side has none.
+XGA VDD DI SA2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ drain on VDD, so it stays saturated as DI rises
 XGB DO DM SB2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ DO rises with the tone
 XRDG2 SA2 SB2 VSS rppd w=0.5u l={det_rdeg2_l}  $ second-stage gain and range
 XS2A SA2 VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
 XS2B SB2 VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
-XRL2A VDD DA2 VSS rppd w=0.5u l={det_rl2_l}  $ same as the DO side
 XRL2B VDD DO VSS rppd w=0.5u l={det_rl2_l}  $ second-stage gain
 
 * DET buffer

@@ -19,11 +19,11 @@ CMIM_AREA = 1.5e-3       # F/m2
 SINK_UNIT = 1e-6
 SINK_LONG = 0.45
 
-# tone at OUT during test mode, peak volts, by corner and code, on the extracted core (its
-# top-code gain sits 1.0 to 1.4 dB below the schematic's)
+# tone at the follower gate during test mode, peak volts, by corner and code, on the extracted
+# core (top-code gain 1.0 to 1.4 dB below the schematic's), with 0.93 of OUT's tone at the gate
 AMPLITUDE = {
-    "ss_hot": {"temp": 85.0, "codes": [0.0172, 0.0240, 0.0343, 0.0480]},
-    "tt": {"temp": 27.0, "codes": [0.0261, 0.0365, 0.0522, 0.0740]},
+    "ss_hot": {"temp": 85.0, "codes": [0.0171, 0.0239, 0.0339, 0.0540]},
+    "tt": {"temp": 27.0, "codes": [0.0259, 0.0362, 0.0516, 0.0809]},
     "ff_cold": {"temp": -20.0, "codes": [0.0284, 0.0400, 0.0568, 0.0800]},
 }
 
@@ -36,8 +36,8 @@ DESIGN = {
     "follower_l": 0.13e-6,
     "sink_l": 8e-6,
     "stage1_sink_w": 4e-6,
-    "stage1_drop": 0.30,      # drop across each first-stage load with no tone, volts
-    "stage1_gain": 6.0,       # differential out over follower difference in
+    "stage1_drop": 0.20,      # drop across each first-stage load with no tone, volts (0.24 at ss_hot)
+    "stage1_gain": 4.5,       # differential out over follower difference in
     "stage2_sink_w": 8e-6,
     "stage2_drop": 0.40,      # 0.50 V at ss_hot, as these sinks sit at a higher drain voltage than SINK_LONG assumes
     "stage2_w": 4e-6,
@@ -45,8 +45,8 @@ DESIGN = {
     "linear_ratio": 0.85,     # largest share of a stage's current steered at the top code, ff_cold
     "hold": 150e-15,          # follower hold capacitors
     "drain_hold": 50e-15,     # follower drain capacitors
-    "lowpass_r": 20e3,
-    "lowpass_tau": 1e-9,
+    "coupling": 600e-15,      # tone coupling to the main follower gate
+    "gate_r": 30e3,           # each DC return of the coupled gate; 10 ns for both together
     "buffer_w": 32e-6,
     "buffer_l": 0.13e-6,
     "buffer_units": 8,
@@ -122,7 +122,6 @@ def params(lut=None):
         raise ValueError("gain stages too narrow for the top code at ff_cold")
 
     buffer_sink_w = d["buffer_units"] * 1e-6
-    lowpass_c = d["lowpass_tau"] / d["lowpass_r"]
     rppd = lambda ohms: f"{resistor_length(ohms, RPPD_SHEET, 0.5e-6):.3g}"
     rows = [
         ("det_fw", f"{d['follower_w']:.3g}", "weak inversion at the sink current"),
@@ -136,9 +135,8 @@ def params(lut=None):
          f"{stage['degeneration1'] / 1e3:.0f} kohm, first-stage gain {d['stage1_gain']:g}"),
         ("det_ch", f"{cmim_side(d['hold']):.3g}", f"{d['hold'] * 1e15:.0f} fF, 7 GHz ripple far below 0.1 mV"),
         ("det_cd", f"{cmim_side(d['drain_hold']):.3g}", f"{d['drain_hold'] * 1e15:.0f} fF on each drain"),
-        ("det_lpr_l", f"{resistor_length(d['lowpass_r'], RPPD_SHEET, 0.5e-6):.3g}",
-         f"{d['lowpass_r'] / 1e3:.0f} kohm rppd, light load on OUT"),
-        ("det_lpc", f"{cmim_side(lowpass_c):.3g}", f"{lowpass_c * 1e15:.0f} fF for {d['lowpass_tau'] * 1e9:g} ns"),
+        ("det_cc", f"{cmim_side(d['coupling']):.3g}", f"{d['coupling'] * 1e15:.0f} fF, 0.93 of the tone at the gate"),
+        ("det_rb_l", rppd(d["gate_r"]), f"{d['gate_r'] / 1e3:.0f} kohm, 0.05 dB of gain at 7 GHz"),
         ("det_gw", f"{d['stage2_w']:.3g}", "weak inversion"),
         ("det_gl", f"{d['stage2_l']:.3g}", "offset cancels in the relative test"),
         *junction_params("det_g", d["stage2_w"]),
