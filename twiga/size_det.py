@@ -30,7 +30,7 @@ AMPLITUDE = {
 DESIGN = {
     "slope": 1.35,            # weak-inversion slope factor n of the gain stages
     "rectifier_slope": 1.39,  # 1.85 fitted behind the 4 um switch, times (0.81/0.94)^2, the gate amplitudes at tt
-    "follower_share": 0.57,   # of the law's shift, reaches the first stage (0.47 ff_cold to 0.57 ss_hot, detector alone)
+    "follower_share": 0.57,   # of the law's shift, reaches the first stage (0.45 ff_cold to 0.57 ss_hot, detector alone)
     "step_target": 13.5e-3,   # least DET step at ss_hot, volts, with the bank held at the code below
     "follower_w": 4e-6,
     "follower_l": 0.13e-6,
