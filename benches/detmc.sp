@@ -20,8 +20,8 @@ VDD vdd 0 {vdd}
 
 * thresholds as the tester sets them, through 1 kohm
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.102
-Vthhi thhi_s 0 0.4
+Vthlo thlo_s 0 0.1025
+Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
 Rthhi thhi_s thhi 1k

@@ -19,10 +19,10 @@ Xpad rfin 0 pad_esd
 
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
 * The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
-* node takes about 0.87 of each difference, so HLO sits 2.0 mV and HHI 53 mV above the held level.
+* node takes about 0.87 of each difference, so HLO sits 2.2 mV and HHI 104 mV above the held level.
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.1023
-Vthhi thhi_s 0 0.16
+Vthlo thlo_s 0 0.1025
+Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
 Rthhi thhi_s thhi 1k
@@ -62,6 +62,8 @@ XSTRB strb q_strb vdd 0 sg13g2_buf_1
 XTEST test test_in vdd 0 sg13g2_buf_1
 
 .option method=gear
+* KLU solves the extracted core's many finger devices about a third faster; the deck has no .noise
+.option klu
 
 .control
 set num_threads=1
