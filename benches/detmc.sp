@@ -69,9 +69,9 @@ echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
 * search settings and state, set before the first analysis so that every plot sees them
 let amp_first = 0.0215
 let amp_large = 0.06
-let window_mv = 0.6
+let window_mv = 1.2
 let resolution_mv = 0.1
-let strobes_max = 10
+let strobes_max = 12
 let zero_step = 0
 let center = 0
 let lo_step = 0
@@ -115,7 +115,7 @@ echo "trial 0 $&zero_step $&clo_d $&chi_d $&center" >> detmc_trials.txt
 * decision leaves no trace in the next one: with a fixed schedule of steps above and below
 * the threshold, the latch input at equal DET steps differed by under 2 uV referred to DET.
 * The amplitudes bisect the DET step between the largest step that left CLO low and the
-* smallest that set it, inside a window of 0.6 mV each side of the centre, widened fourfold
+* smallest that set it, inside a window of 1.2 mV each side of the centre, widened fourfold
 * when the threshold lies outside, until the gap is at most 0.1 mV. Each amplitude comes from
 * a straight line in amp^2 through the zero trial and the last strobe. The last strobe
 * takes a large tone and must set CLO.
