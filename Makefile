@@ -80,7 +80,7 @@ testmode:
 
 # each block's shortest bench once at the crossings of the ranges that the corners leave out
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
-CROSSING_BENCHES := rf noise stab startup idd
+CROSSING_BENCHES := rf noise stab startup idd detmc
 
 crossings: $(CORE_GDS)
 	@mkdir -p runs/crossings

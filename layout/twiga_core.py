@@ -272,7 +272,9 @@ def draw(p, devices):
     edge = lambda name: (cap_x[name], cap_x[name] + sizes[name])
 
     # OUT: three stacks on the OUT track, TopMetal1 down over the OUT plates
-    out_x = [edge("BA1")[0] + 0.9 + k * 1.5 for k in range(3)]
+    # the last stack's TopMetal1 pad must keep 0.6 um from BA0's MIM (MIM.e)
+    out_step = min(1.5, snap((sizes["BA1"] + CAP_GAP - 0.6 - 0.9 - TM1_PAD / 2) / 2))
+    out_x = [edge("BA1")[0] + 0.9 + k * out_step for k in range(3)]
     for x in out_x:
         stack(x, sum(track["OUT"]) / 2, 2, 6)
     box(METAL[6], out_x[0] - TM1_PAD / 2, cap_top - 1.7, out_x[-1] + TM1_PAD / 2, sum(track["OUT"]) / 2 + TM1_PAD / 2)

@@ -202,3 +202,37 @@ of a millivolt away from the detmc figure.
 `stop when time > T`, with `delete all` before each `resume`, paused every time. A vector made with
 `let` after an analysis lives in that analysis's plot and is gone once the next one starts, so the
 search keeps its state in vectors defined before the first analysis.
+
+## The zero switch lost its drive at the top codes
+
+The zero clamp's pass PMOS had OUT's own DC level as its source, so its drive fell as OUT dropped with
+the gain code. At ss_hot the follower gate saw 0.93 of OUT's tone at code 0 and 0.83 at the top code
+(0.64 at ss_cold), which compressed the top steps (review C4). The detector input is now AC coupled
+through 600 fF with both follower gates returned to VDD through 30 kohm rppd, so the zero switch sees
+VDD at every code and the gate sees 0.91 to 0.92 of the tone at every OUT level (detector-alone decks at
+ss_hot, ss_cold and ff_cold). OUT's DC step after a code change now reaches the followers only as a
+pulse of about 10 ns, so the replica low-pass is gone. After a 120 mV step DET is within 0.17 mV of its
+final level at 120 ns.
+
+## The second stage ran into triode at ff_cold
+
+With the higher gain, the load on the DI side of the second stage pushed XGA into triode at the top
+code at ff_cold, and the top step came out at 46 mV where about 90 mV was expected (detector-alone deck).
+That side needs no load, so XGA's drain now goes to VDD.
+
+## The detector model overstated the follower
+
+Only 0.45 (ff_cold) to 0.57 (ss_hot) of the n UT ln I0 law's shift reaches the first stage, measured on
+the detector alone, so the sizing's linear-range limit was about twice too cautious. With that share in
+`twiga/size_det.py` the chain gain rose from about 5 to 15 in model terms, about 1.7 times at code 0 at
+ss_hot in simulation.
+
+## A testmode run on the extracted core is slow
+
+A testmode run took over 50 minutes at ss_hot and 45 minutes at ff_cold on one thread once the core was
+extracted and the comparators had their preamplifiers (`signoff sim signoff/twiga.toml testmode`). On a
+60 ns slice of the same deck at ss_hot the extracted core cost 141 s against 53 s with the schematic
+core, and removing both comparators brought it to 69 s, because the extraction writes every finger as a
+device of its own and each comparator grew a preamplifier of about 40 devices. KLU as the linear solver
+took the slice to 95 s with the same step control, so the tester uses it (the deck has no `.noise`,
+which KLU breaks).
