@@ -123,4 +123,149 @@ Cases from the second reading
        DRC. Drawing to the rules does not measure the result.
      - A short script will measure both rules on the generated core layout in CI, with one violating
        shape for each rule as a planted case.
-     - not built yet, entry ``layout-rule-check`` in ``signoff/pending``
+     - ``layout/rules.py`` measures both rules on ``build/gds/twiga_core.gds`` in CI (``make rules``), and
+       ``tests/test_rules.py`` draws a violating and a just-passing shape for each rule
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists, benches and run logs, and parts of it were run again: the
+rf, noise and stab benches at crossings of the ranges, and the comparator alone over fixed mismatch seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The StrongARM's input offset at ss_hot spreads with a sigma of about 4.9 mV over 24 seeds, against a
+       1.7 mV low threshold and a 3.9 mV smallest compared step.
+     - Each comparator has a three-stage preamplifier ahead of the StrongARM, auto-zeroed while AZ is
+       high. Each stage stores its output offset on a 200 fF cap_cmim against a replica reference, so
+       what remains is the switch charge mismatch and the latch offset divided by the gain ahead of it.
+     - detmc bench, project rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step`` over 50 fixed seeds
+       at ss_hot (statistic 3sigma, the comparison noise added as an estimate)
+   * - C2
+     - high
+     - The bank lines are never judged, so a stuck bank line passes the test.
+     - After the steering steps the sequencer judges each bank unit with the steering at the top code:
+       it tracks with one unit on, removes it and strobes.
+     - project row ``stuck_bank_fails`` (``benches/testmode_bank.sp``, B0 stuck low, seq_pass 0 at
+       ss_hot) beside ``stuck_segment_fails``; ``make coverage`` records under ``runs/testmode/``
+   * - C3
+     - medium
+     - THHI - THREF is 300 mV against a largest healthy step of 31 mV, so the upper threshold judges
+       nothing.
+     - THHI - THREF is set above the largest healthy judged step at any corner with margin and below
+       a gross fault's step. ``make coverage`` runs the fault list and records each outcome, escapes
+       included.
+     - ``runs/testmode/coverage.md`` (stuck steering line, stuck bank line, open cascode segment, dead
+       bias, dead detector at ss_hot)
+   * - C4
+     - medium
+     - The detector compresses at the top code at ss_hot.
+     - The zero clamp's pass PMOS had OUT's own DC as its drive, so the share of the tone reaching the
+       follower fell from 0.92 at code 0 to 0.71 at the top code at ss_hot. The detector input is now
+       AC coupled with both follower gates biased from VDD, so the drive no longer follows OUT.
+     - testmode at ss_hot and ff_cold, per-code levels in the run log
+   * - C5
+     - low
+     - ``twiga/rfnet.py`` writes its own S, Y and Z conversions and mu.
+     - Not done in this round. The reductions move to scikit-rf together with the model.
+     - listed in ``signoff/pending`` under ``model-bench``
+   * - C6
+     - medium
+     - The core cell mixed the drawn devices with the gate drivers and 3.5 pF of decoupling.
+     - ``twiga_core`` holds M1, the cascode devices, CF, the bank and the RFB branch and is drawn;
+       ``twiga_steer`` holds the drivers and decoupling and stays a schematic.
+     - LVS of ``signoff/twiga_core.toml``; every row of ``signoff/twiga.toml`` on the extracted core
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - With TEST low the detector's sink gates sat at 0 V, and the test started while they were still
+       charging.
+     - The detector runs, and its holds track DET, while TEST is low, so nothing is charging when TEST
+       rises. The testmode bench holds TEST low through the operating point, raises it with the tone
+       on, and prints ``zero_drift_mv``.
+     - testmode at every corner (``det_step``, ``seq_pass``, ``zero_drift_mv`` in the log)
+   * - D2
+     - high
+     - One low threshold cannot judge the bank's own step at the low codes, where it is 1.6 to 2.2 mV.
+     - Each bank unit is judged alone at the top steering code, where it moves DET by several
+       millivolts. A fully loaded bank at that code has mu below 1 (0.898 at ss_hot), so the units are
+       never judged from B = 111.
+     - detmc rows use the smallest judged step; ``stuck_bank_fails``; the stab bench includes the three
+       one-unit bank states at S = 000
+   * - D3
+     - high
+     - An auto-zero that ends on the TRK fall stores the DET kick of that edge.
+     - The auto-zero line AZ falls one clock before TRK, while DET and the hold nodes are still joined.
+     - detmc (DET from the real follower, the real AZ, TRK and STRB sequence); testmode at every corner
+   * - D4
+     - medium
+     - Seven comparisons of 23 cycles ran over the 15-minute budget of a testmode run.
+     - A bank move changes no DC level at OUT, so its wait is 5 cycles. A testmode run on the extracted
+       core still takes @TMTIME@ at ss_hot on one thread, over the 15-minute budget, because the
+       extraction writes every finger as a device and the comparators grew a preamplifier each.
+     - CI time printed by ``.ci/run``; the budget miss is listed in ``signoff/pending`` under
+       ``testmode-time``
+
+Cases from the third reading
+----------------------------
+
+The changes above were read again against concrete cases, with the extracted core, the new comparison
+and the new sequence in hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The extracted core has 1.6 dB less top-setting gain than the schematic (13.22 against 14.85 dB at
+       tt), which leaves gain_top_typ with little margin and shrinks every detector step by about a
+       third.
+     - ``make size`` carries the extracted wiring of G, X and OUT in its model and in the transistor run
+       it trims to, and the detector gain was raised to hold det_step.
+     - rf rows on the extracted core at every corner; testmode ``det_step`` at every corner
+   * - 2
+     - Judging the bank units from B = 111 at the top steering code visits a state with mu of 0.898 at
+       ss_hot, which normal mode never uses.
+     - Each unit is judged alone, from a state with one unit on.
+     - stab bench, which includes the three one-unit states at S = 000
+   * - 3
+     - The comparator is still recovering from the hold 50 ns after ZERO falls, so a strobe after a
+       five-cycle wait sees a threshold a few hundredths of a millivolt away from a later one.
+     - detmc strobes after the twelve-cycle settle, and the small shift is listed here rather than
+       hidden.
+     - detmc; testmode at every corner
+   * - 4
+     - ngspice's transient leaves out the comparison's noise, so a mismatch-only spread understates
+       the threshold's spread.
+     - detmc adds three sigma of the estimated noise (a ``.noise`` run of the first preamplifier stage,
+       counted for both inputs, and the hold's kT/C) to each sample, linearly and so conservatively.
+     - detmc rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``
+   * - 5
+     - A dead bias can leave det_step_min_mv looking healthy, because DET drifts up.
+     - The test catches it through CHI, so seq_pass is the figure that counts.
+     - ``runs/testmode/coverage.md``

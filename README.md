@@ -6,8 +6,10 @@ each segment either delivers its signal current to the rppd load or dumps it int
 gain settings 3 dB apart while M1 keeps its bias, its noise and its input capacitance. A cap_cmim
 capacitor CF from OUT to the gate sets the input resistance through the Miller effect, and a small bank
 of feedback capacitance is switched together with the steering so that the match holds in every setting.
-A production test mode checks the four settings from DC pins and one -25 dBm tone at 7 GHz. The supply is
-1.08 to 1.32 V and the junction runs from -20 to 85 C.
+A production test mode checks the four settings and each bank unit from DC pins and one -25 dBm tone at
+7 GHz, with an offset-cancelled comparison. The supply is 1.08 to 1.32 V and the junction runs from -20 to
+85 C. The core (M1, the cascode devices, CF, the bank and the RFB branch) is drawn by
+`layout/twiga_core.py`, and every row of the specification runs on its extracted netlist.
 
 ```
                  off-chip                    twiga (analog top)
@@ -18,10 +20,11 @@ A production test mode checks the four settings from DC pins and one -25 dBm ton
                                          VB1      M1 -> steered cascode -> OUT --> mixer gate
                                                    (load / dump segments)  |
  twiga_bias  (constant gm, start-up) ---> VB1, VCAS, VBD                 RD, detector input
- twiga_det   (follower rectifier, low-passed replica, two gain stages, zero clamp,
+ twiga_steer (cascode gate drivers and decoupling) <--- S[2:0]
+ twiga_det   (AC-coupled follower rectifier and replica, two gain stages, zero switch,
               track-and-hold with threshold injection) ---> DET, HLO, HHI
- twiga_cmp x2 (StrongARM) DET vs HLO -> CLO, DET vs HHI -> CHI
- twiga_ctrl  (SystemVerilog) gain[1:0], test, clk, rst_n ---> s[2:0], b[2:0], zero, trk, strb, pass, fail_code, done
+ twiga_cmp x2 (auto-zeroed three-stage preamplifier, StrongARM) DET vs HLO -> CLO, DET vs HHI -> CHI
+ twiga_ctrl  (SystemVerilog) gain[1:0], test, clk, rst_n ---> s[2:0], b[2:0], zero, trk, az, strb, pass, fail_code, done
 ```
 
 ## Results
@@ -76,9 +79,13 @@ make check
 ```
 
 Other targets are `make luts` (the sg13_lv_nmos tables), `make size` (writes
-`spice/twiga_params.spice`), `make mc VDD=1.08` (300 fixed-seed mismatch samples at ss_hot),
-`make testmode` (the tester sequence in transient, `TESTMODE=testmode_stuck` for the stuck-line case)
-and `make plots` (the PNG plots in `doc/`). `.ci/run` installs what CI needs and runs `make check`.
+`spice/twiga_params.spice`), `make layout` (builds `build/gds/twiga_core.gds`), `make rules` (our own
+measurement of LU.b and the wide-line spacing on that GDS), `make layout-png` (the layout picture in
+`doc/`), `make mc VDD=1.08` (300 fixed-seed mismatch samples at ss_hot), `make testmode` (the tester
+sequence in transient, `TESTMODE=testmode_stuck` or `testmode_bank` for a stuck steering or bank line),
+`make coverage` (the test-mode fault list at ss_hot, recorded under `runs/testmode/`), `make crossings`
+(each block's shortest bench at the crossings of the ranges, recorded under `runs/crossings/`) and
+`make plots` (the PNG plots in `doc/`). `.ci/run` installs what CI needs and runs `make check`.
 
 ## Sign-off
 
@@ -87,8 +94,8 @@ specification at the four corners (tt, ss_hot, ss_cold, ff_cold). Its last line 
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 The locked limits are copied in `signoff/twiga.limits.toml` and must not be edited.
 
-Other tools used: ngspice 45, Icarus Verilog 13 with its libvvp (for d_cosim), Yosys, and the
-ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages are in `requirements.txt`. Every package that
+Other tools used: ngspice 45, Icarus Verilog 13 with its libvvp (for d_cosim), Yosys, KLayout (for the
+kit's PCells), and the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages are in `requirements.txt`. Every package that
 the specification names is served by PyPI, so no substitute was needed.
 
 ## Files
@@ -99,7 +106,8 @@ the specification names is served by PyPI, so no substitute was needed.
 | rtl/ | `twiga_ctrl.sv`, gain decoder and test sequencer |
 | benches/ | ngspice decks, the tester include and the fixtures |
 | twiga/ | Python: lookup tables, sizing, nodal model, S-parameter and NF reduction, start-up measurement, plots |
-| signoff/ | The configuration, the locked limits copy and the pending list |
-| tests/ | pytest cases, `tests/cases/` and the planted faults in `tests/faults/` |
+| signoff/ | The configurations (`twiga.toml` for every row, `twiga_core.toml` for the drawn core), the locked limits copy and the pending list |
+| layout/ | `twiga_core.py` (gdstk script of the drawn core), `devices.py` (the kit's PCells for its passives), `rules.py` (LU.b and wide-line spacing), `plot.py` |
+| tests/ | pytest cases, `tests/cases/`, the planted faults in `tests/faults/` and the test-mode fault list in `tests/faults/coverage/` |
 | doc/ | Datasheet, design review table, design notes and plots |
 | runs/ | Recorded make runs outside CI |
