@@ -222,7 +222,7 @@ Review of the revised plan
      - medium
      - Seven comparisons of 23 cycles ran over the 15-minute budget of a testmode run.
      - A bank move changes no DC level at OUT, so its wait is 5 cycles. A testmode run on the extracted
-       core still takes @TMTIME@ at ss_hot on one thread, over the 15-minute budget, because the
+       core still takes 38.5 minutes at ss_hot on one thread, over the 15-minute budget, because the
        extraction writes every finger as a device and the comparators grew a preamplifier each.
      - CI time printed by ``.ci/run``; the budget miss is listed in ``signoff/pending`` under
        ``testmode-time``

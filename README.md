@@ -29,38 +29,54 @@ A production test mode checks the four settings and each bank unit from DC pins 
 
 ## Results
 
-All figures below come from the schematic (hand-written netlists with junction areas and estimated
-wire loads), from `signoff run signoff/twiga.toml` as CI runs it, on the circuits of this commit
-(`build/signoff/twiga/spec/table.md`). The core is not drawn yet, so no figure is from an extracted
-layout. Model figures are marked.
+The figures below come from `signoff sim signoff/twiga.toml BENCH --corner C` runs on the circuits of
+this commit, with twiga_core as its extracted layout and every other block as its schematic (hand-written
+netlists with junction areas). The runs are recorded under `runs/testmode/extracted/` and
+`runs/detmc/`; the short benches were run with `signoff sim signoff/twiga.toml rf noise stab startup idd
+--corner tt,ss_hot,ss_cold,ff_cold`. The yield row was not run on this commit.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 7 GHz, top setting (dB) | at least 13 at tt, 10 | 14.45 | 13.68 | 12.93 | 14.64 |
-| NF at 7 GHz, top setting (dB) | at most 5 (3.5 at tt, stretch) | 3.28 | 3.91 | 3.36 | 2.92 |
-| S11, top setting, 6.75 to 7.25 GHz (dB) | at most -8 | -12.45 | -12.53 | -12.07 | -11.93 |
-| S11, other settings (dB) | at most -6 | -11.11 | -10.78 | -10.53 | -11.23 |
-| Smallest gain step (dB) | at least 2.25 | 3.12 | 3.06 | 2.91 | 3.09 |
-| Largest gain step (dB) | at most 3.75 | 3.22 | 3.18 | 3.25 | 3.17 |
-| Least mu, 0.05 to 30 GHz, every setting | at least 1 | 1.35 | 1.36 | 1.39 | 1.33 |
-| Detector difference between adjacent settings (mV) | at least 5 | 8.6 | 6.1 | 7.7 | 10.6 |
-| Test sequencer passes | 1 | 1 | 1 | 1 | 1 |
+| Gain at 7 GHz, top setting (dB) | at least 13 at tt, 10 | 13.22 | 12.33 | 11.57 | 13.59 |
+| NF at 7 GHz, top setting (dB) | at most 5 (3.5 at tt, stretch) | 3.46 | 4.18 | 3.66 | 3.03 |
+| S11, top setting, 6.75 to 7.25 GHz (dB) | at most -8 | -13.57 | -12.55 | -12.27 | -13.42 |
+| S11, other settings (dB) | at most -6 | -10.36 | -10.11 | -9.96 | -10.65 |
+| Smallest gain step (dB) | at least 2.25 | 2.99 | 2.95 | 2.67 | 2.97 |
+| Largest gain step (dB) | at most 3.75 | 3.18 | 3.12 | 3.18 | 3.14 |
+| Least mu, 0.05 to 30 GHz, codes and test bank states | at least 1 | 1.06 | 1.05 | 1.13 | 1.13 |
+| Detector difference between adjacent settings (mV) | at least 5 | 14.7 | 10.6 | 15.2 | 18.0 |
+| Test sequencer passes | 1 | 1 | **0** | 1 | 1 |
+| Smallest judged step (mV) | | 7.5 | 4.2 | 7.5 | 10.0 |
 | Start-up time after the supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Core current after start-up (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 |
-| Supply current, TEST low (mA) | at most 5.5 at tt | 2.31 |  |  |  |
-| Yield at ss_hot, 50 mismatch samples | at least 0.95 | | 1.00 | | |
+| Supply current, TEST low (mA) | at most 5.5 at tt | 2.37 |  |  |  |
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
+| Test fails with B0 stuck low (project row) | 0 | | 0 | | |
+| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | **0.34** | | |
+| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 2.9 | | 2.66 | | |
 
-The nodal model that `make size` solves gives 14.51 dB of top-setting gain at tt, against 14.45 dB on the
-schematic (model, `make size`; the model row of the specification is not built yet). The steps of 3.0 dB
-in the model come out between 2.91 and 3.25 dB on the schematic.
+The sequencer misses at ss_hot. Its first comparison (code 0) comes five cycles after the zero phase,
+while DET is still 6.4 mV below the level it settles to, and it fails although the logged step is
+4.2 mV against 2.3 mV on HLO. The detmc rows are read over the 48 of 50 samples that decided. The
+comparison's threshold spreads with a sigma of 0.15 mV from mismatch and about 0.23 mV from the noise
+estimate, against 4.9 mV for the first cut's bare StrongARM, but it sits 0.86 mV below the injected
+threshold, so the margin to a zero step is short. Both are in `signoff/pending` with their figures.
 
-The longer mismatch run, `make mc VDD=1.08` with 300 fixed-seed samples at ss_hot
-(`runs/mc/ss_hot_1.08V_300.txt`, schematic), gives a top-setting gain of 13.33 to 14.03 dB (sigma
-0.10 dB) and an NF of 3.79 to 4.01 dB (sigma 0.03 dB), and every sample meets both rows.
+The drawn core passes the kit's DRC and LVS (`signoff run signoff/twiga_core.toml`), and its own row,
+the core's voltage gain OUT/G at 7 GHz at the top code, is at least 3.3 dB at every corner. Its
+extracted wiring is 23.4 fF on OUT (budget 25 fF) and 16.6 fF on G (budget 15 fF). The extraction costs
+1.6 dB of top-setting gain against the schematic, 1.2 dB from the wiring and 0.4 dB because each finger
+is simulated as a device of its own (doc/design_notes.md). The layout is shown in
+`doc/twiga_core_layout.png`.
 
-Rows and parts still open are listed in `signoff/pending` with their reasons. None of them has a
-bench yet, so none has a figure.
+A testmode run takes 38.5 to 40.4 minutes a corner on one thread on the extracted core, over the
+plan's 15 minutes. The crossings of the ranges are recorded in `runs/crossings/`, where one test-only
+bank state at ff_hot_wcs gives mu of 0.973.
+
+The nodal model that `make size` solves now carries the extracted wiring. The model row of the
+specification is not built yet.
+
+Rows and parts still open are listed in `signoff/pending` with their reasons and best figures.
 
 ## Commands
 

@@ -4,8 +4,9 @@ TWIGA is a 7 GHz low-noise amplifier with four gain settings 3 dB apart and a bu
 It runs from 1.08 to 1.32 V over a junction range of -20 to 85 C. The input is matched to 50 ohm through
 an off-chip coil Lg (Q of 10), and the output drives the gate of the next stage's mixer transconductor.
 
-Every figure here is from the schematic at the commit that holds this file, from the run named beside
-it. The core is not drawn yet.
+Every figure here is from the first cut's schematic (commit 6f1ba90), from the run named beside it,
+before the core was drawn and before the test was made offset-cancelled. The README holds the figures
+of the present circuit on the extracted core.
 
 ## Pins
 

@@ -1,7 +1,9 @@
 # Recorded runs
 
 Runs that are too long for CI, or that record a failure, are kept here as the summary that the command
-printed, with the per-code lines of the run log where the summary cuts them short. Every figure is from the schematic.
+printed, with the per-code lines of the run log where the summary cuts them short. The runs under
+`testmode/extracted/`, `detmc/` and `crossings/` simulate the extracted core; the others are from the
+schematic.
 
 | File | Command | What it shows |
 |---|---|---|
@@ -11,3 +13,8 @@ printed, with the per-code lines of the run log where the summary cuts them shor
 | testmode/attempt2_summary.txt | the same, second round | ss_hot missed seq_pass by 15 uV at code 1, because the zero switch passed only half the tone |
 | testmode/attempt3_summary.txt | the same, third round | ss_hot missed seq_pass at code 1 again: the steering step alone was 3.4 mV against 3.5 mV on HLO |
 | testmode/testmode_stuck_ss_hot.txt | `make testmode TESTMODE=testmode_stuck CORNER=slow` | steering line S0 stuck high must give seq_pass 0 |
+| testmode/extracted/*.txt | `signoff sim signoff/twiga.toml testmode --corner C` (and `testmode_stuck`, `testmode_bank` at ss_hot) | the test on the extracted core with the offset-cancelled comparison and the bank judged; seq_pass misses at ss_hot at code 0 |
+| testmode/extracted/attempt_before_klu.txt | the same, before KLU and before the detector change | ff_cold passed in 2690 s; ss_hot ran past 50 minutes |
+| testmode/sequence_rounds.txt, testmode/coverage*.{md,txt} | `make coverage` and the rounds of the new sequence | the fault list at ss_hot on the schematic core with the first detector's sinks held biased |
+| detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot -j 3` | the effective low threshold over 50 fixed seeds, 2 undecided |
+| crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges |
