@@ -177,7 +177,7 @@ rf, noise and stab benches at crossings of the ranges, and the comparator alone 
      - low
      - ``twiga/rfnet.py`` writes its own S, Y and Z conversions and mu.
      - Not done in this round. The reductions move to scikit-rf together with the model.
-     - listed in ``signoff/pending`` under ``model-bench``
+     - listed in ``signoff/pending`` under ``model-reductions``
    * - C6
      - medium
      - The core cell mixed the drawn devices with the gate drivers and 3.5 pF of decoupling.
