@@ -89,7 +89,7 @@ crossings: $(CORE_GDS)
 
 # the test-mode fault list at ss_hot, each in its own copy under build/coverage/, three runs side by side;
 # records and the summary table go to runs/testmode/; FAULTS="none stuck_bank" reruns some and keeps the rest
-coverage:
+coverage: $(CORE_GDS)
 	$(PYTHON) -m twiga.coverage --corner ss_hot --jobs 3 --signoff $(SIGNOFF) $(if $(FAULTS),--only $(FAULTS))
 
 # gain, S11 and mu of the schematic at tt, for the documents

@@ -20,7 +20,7 @@ VDD vdd 0 {vdd}
 
 * thresholds as the tester sets them, through 1 kohm
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.1025
+Vthlo thlo_s 0 0.1040
 Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
@@ -29,7 +29,7 @@ Rthhi thhi_s thhi 1k
 * Lines as twiga_ctrl drives them for code 0 on the 100 MHz clock: TEST rises after the
 * operating point, two clocks of synchronizer, then ZERO, TRK and AZ rise at 40 ns. AZ falls
 * one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is first high from 250
-* to 260 ns after the twelve-cycle settle, then again every 30 ns. In noise mode every line
+* to 260 ns after the twelve-cycle settle, then again every 50 ns. In noise mode every line
 * but STRB starts high. The first strobe waits twelve cycles rather than code 0's five:
 * 50 ns after ZERO falls, the preamplifiers are still coming out of the overload that the
 * hold's threshold step puts on them, and their gain was half that of later strobes.
@@ -38,7 +38,7 @@ Vtest test_q 0 pwl(0 {on0} 10.1n {on0} 10.15n {vdd})
 Vzero zero_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 130.1n {vdd} 130.15n 0)
 Vtrk trk_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 120.1n {vdd} 120.15n 0)
 Vaz az_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 110.1n {vdd} 110.15n 0)
-Vstrb strb_q 0 pulse(0 {vdd} 250.1n 50p 50p 9.95n 30n)
+Vstrb strb_q 0 pulse(0 {vdd} 250.1n 50p 50p 9.95n 50n)
 XTEST test test_q vdd 0 sg13g2_buf_1
 XZERO zero zero_q vdd 0 sg13g2_buf_1
 XTRK trk trk_q vdd 0 sg13g2_buf_1
@@ -69,7 +69,6 @@ echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
 * search settings and state, set before the first analysis so that every plot sees them
 let amp_first = 0.0215
 let amp_large = 0.06
-let window_mv = 1.2
 let resolution_mv = 0.1
 let strobes_max = 12
 let zero_step = 0
@@ -86,8 +85,6 @@ let chi_d = 0
 let a = 0
 let pause = 0
 let before = 0
-let low_end = 0
-let high_end = 0
 let target = 0
 
 * Zero trial: no tone, and DET sits 1.7 mV below HLO, far from balance, so a 100 ps step
@@ -110,15 +107,18 @@ echo "trial 0 $&zero_step $&clo_d $&chi_d $&center" >> detmc_trials.txt
 * Search: one transient with a 20 ps step limit, which resolves the tone in seven points.
 * Its hold is taken with the first amplitude on, near the threshold at ss_hot. The
 * transient pauses 0.8 ns after each strobe falls, and the tone's next amplitude is applied
-* there, 19 ns before the next strobe. DET is still moving then, but slowly against the
-* preamplifier's few nanoseconds, and the step is read where the comparator sees it. A
+* there, 39 ns before the next strobe. DET follows an amplitude change with a time constant
+* of about 15 ns at ss_hot; with 19 ns the same sample's threshold came out 0.2 mV apart
+* between two search paths, with 39 ns the residual is a few percent of the last change, and
+* the step is read where the comparator sees it. A
 * decision leaves no trace in the next one: with a fixed schedule of steps above and below
 * the threshold, the latch input at equal DET steps differed by under 2 uV referred to DET.
-* The amplitudes bisect the DET step between the largest step that left CLO low and the
-* smallest that set it, inside a window of 1.2 mV each side of the centre, widened fourfold
-* when the threshold lies outside, until the gap is at most 0.1 mV. Each amplitude comes from
-* a straight line in amp^2 through the zero trial and the last strobe. The last strobe
-* takes a large tone and must set CLO.
+* The amplitudes bisect the DET step between the largest step that left CLO low (at first
+* the zero trial) and the smallest that set it, until the gap is at most 0.1 mV; until a
+* step sets CLO, each next target doubles the last step. Bisection from a bracket of a few
+* millivolts needs about six strobes, so twelve leave room for steps that land off their
+* target while DET still moves. Each amplitude comes from a straight line in amp^2 through
+* the zero trial and the last strobe. The last strobe takes a large tone and must set CLO.
 let lo_step = zero_step
 let sq = amp_first^2
 alterparam amp = $&amp_first
@@ -128,14 +128,15 @@ reset
 * uninterrupted transient to 0.1 uV.
 let pause = 260.9e-9
 stop when time > $&pause
-tran 20p 532n 0 20p
+* the transient reaches past the last strobe that strobes_max allows (810.9 ns)
+tran 20p 820n 0 20p
 meas tran held_search find v(det) at=119n
 
 let j = 0
 while j < strobes_max
   set t = "$&j"
-  let before = 249e-9 + 30e-9*j
-  let pause = 260.9e-9 + 30e-9*j
+  let before = 249e-9 + 50e-9*j
+  let pause = 260.9e-9 + 50e-9*j
   meas tran level$t find v(det) at=$&before
   meas tran hlo$t find v(hlo) at=$&before
   meas tran clo$t find v(clo) at=$&pause
@@ -174,14 +175,11 @@ while j < strobes_max
   if last
     let sq = amp_large^2
   else
-    let low_end = max(lo_step, center - window_mv)
-    let high_end = min(hi_step, center + window_mv)
-    if high_end - low_end < resolution_mv
-      let window_mv = 4*window_mv
-      let low_end = max(lo_step, center - window_mv)
-      let high_end = min(hi_step, center + window_mv)
+    if hi_step > 100
+      let target = max(2*step_mv, step_mv + 1)
+    else
+      let target = (lo_step + hi_step)/2
     end
-    let target = (low_end + high_end)/2
     let sq = sq*(target - zero_step)/(step_mv - zero_step)
   end
   let a = sqrt(sq)
@@ -190,7 +188,7 @@ while j < strobes_max
 
   * A stop on time equal to the pause was passed over at some strobes, so each pause is the
   * first point after its time, and the stop is replaced before every resume.
-  let pause = 260.9e-9 + 30e-9*j
+  let pause = 260.9e-9 + 50e-9*j
   delete all
   stop when time > $&pause
   resume

@@ -19,9 +19,11 @@ Xpad rfin 0 pad_esd
 
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
 * The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
-* node takes about 0.87 of each difference, so HLO sits 2.2 mV and HHI 104 mV above the held level.
+* node takes about 0.87 of each difference and the hold switch adds its pedestal, so HLO sits about
+* 3.7 mV and HHI 104 mV above the held level at ss_hot; the low comparison then flips near a 3 mV
+* step, midway between a zero step and the smallest judged step (benches/detmc.sp).
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.1025
+Vthlo thlo_s 0 0.1040
 Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
@@ -61,7 +63,10 @@ XAZ az q_az vdd 0 sg13g2_buf_1
 XSTRB strb q_strb vdd 0 sg13g2_buf_1
 XTEST test test_in vdd 0 sg13g2_buf_1
 
-.option method=gear
+.option method=trap
+* Trapezoidal integration: on a 420 ns slice at ss_hot it ran 1.5 times faster than gear, whose
+* damping read the code-0 DET step 1.4 mV (11 %) lower; gear's step limit of 10 or 20 ps changed
+* neither, because truncation error sets the step
 * KLU solves the extracted core's many finger devices about a third faster; the deck has no .noise
 .option klu
 
@@ -70,8 +75,8 @@ set num_threads=1
 shell iverilog -g2012 -o twiga_ctrl.vvp $ROOT/rtl/twiga_ctrl.sv
 save v(xdut.det) v(xdut.hlo) v(xdut.hhi) v(strb) v(trk) v(pass) v(done) v(fail1) v(fail0)
 
-* DONE rises at 1591 ns with the default sequencer timing
-tran 10p 1645n 0 10p
+* DONE rises at 1661 ns with the default sequencer timing
+tran 10p 1715n 0 10p
 
 * Strobes 1 to 4 judge the steering of codes 0 to 3, strobes 5 to 7 the removal of bank
 * units 2, 1 and 0, each in alone, with the steering at code 3. Levels are read 1 ns

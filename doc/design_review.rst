@@ -221,17 +221,20 @@ Review of the revised plan
    * - D4
      - medium
      - Seven comparisons of 23 cycles ran over the 15-minute budget of a testmode run.
-     - A bank move changes no DC level at OUT, so its wait is 5 cycles. A testmode run on the extracted
-       core still takes 38.5 minutes at ss_hot on one thread, over the 15-minute budget, because the
+     - A bank move changes no DC level at OUT, so its wait is 5 cycles. The waits of the steering
+       codes stay, because DET is still settling when they end (``runs/testmode/time/settle_*.txt``).
+       The tester uses KLU and trapezoidal integration. A testmode run on the extracted core still
+       takes 21.8 minutes at ss_hot on one thread, over the 15-minute budget, because the
        extraction writes every finger as a device and the comparators grew a preamplifier each.
-     - CI time printed by ``.ci/run``; the budget miss is listed in ``signoff/pending`` under
-       ``testmode-time``
+     - CI time printed by ``.ci/run``; the budget miss and its three attempts are listed in
+       ``signoff/pending`` under ``testmode-time`` and recorded in ``runs/testmode/time/``
 
 Cases from the third reading
 ----------------------------
 
 The changes above were read again against concrete cases, with the extracted core, the new comparison
-and the new sequence in hand.
+and the new sequence in hand. Cases 6 to 10 come from the runs that followed on the extracted core:
+testmode at the four corners, detmc over 50 seeds and at the crossings, and the fault list.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +259,8 @@ and the new sequence in hand.
    * - 3
      - The comparator is still recovering from the hold 50 ns after ZERO falls, so a strobe after a
        five-cycle wait sees a threshold a few hundredths of a millivolt away from a later one.
-     - detmc strobes after the twelve-cycle settle, and the small shift is listed here rather than
-       hidden.
+     - Code 0 now waits twelve cycles, as detmc does (case 6). The bank units keep their five-cycle
+       wait after a fresh hold, and the small shift there is listed here rather than hidden.
      - detmc; testmode at every corner
    * - 4
      - ngspice's transient leaves out the comparison's noise, so a mismatch-only spread understates
@@ -268,4 +271,39 @@ and the new sequence in hand.
    * - 5
      - A dead bias can leave det_step_min_mv looking healthy, because DET drifts up.
      - The test catches it through CHI, so seq_pass is the figure that counts.
+     - ``runs/testmode/coverage.md``
+   * - 6
+     - On the extracted core at ss_hot the code-0 comparison came five cycles after ZERO fell, while DET
+       was 6.4 mV short of its level, and seq_pass was 0.
+     - Code 0 waits twelve cycles (``ZERO_WAIT_CYCLES``). The smallest judged step at ss_hot rose from
+       4.2 to 6.8 mV (code 1).
+     - testmode at every corner (``runs/testmode/extracted/``)
+   * - 7
+     - The detmc search left 2 of 50 samples undecided and read one sample's threshold 0.2 mV apart
+       along two search paths, because its transient ended early, its window sat off centre and DET
+       lagged an amplitude change that came 19 ns before a strobe.
+     - A plain bisection from the zero trial, strobes 50 ns apart and a transient that covers every
+       strobe that the search allows.
+     - detmc rows over 50 seeds at ss_hot (all decided); detmc at the six crossings
+       (``runs/crossings/detmc.txt``)
+   * - 8
+     - With THLO - THREF at 2.5 mV the threshold stood 0.34 mV above a zero step after three sigma of
+       mismatch and noise, against the 1 mV of its row.
+     - THLO - THREF is 4.0 mV, which puts the threshold near 3.1 mV, midway between a zero step and
+       the smallest judged step. The upper row's limit is that step less 1 mV, from the runs of this
+       circuit.
+     - detmc rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``
+   * - 9
+     - Gear integration in the tester read the detector's steps about a tenth low at the step size
+       that truncation error sets.
+     - The tester integrates with the trapezoidal rule, which read within 5 % of a 2 ps reference on
+       the detector alone and ran 1.5 times faster.
+     - ``runs/testmode/time/integration_det_ss_hot.txt``; testmode at every corner
+   * - 10
+     - The open-segment fault was a patch to the core's netlist, which the extracted core does not
+       read, so on the final circuit it would have run fault-free.
+     - ``make coverage`` runs that fault on the schematic core, beside a fault-free run of the
+       schematic core, and copies the built core GDS into every other fault's tree. The open segment
+       shrinks the code-1 step to 4.4 mV at ss_hot, above the 3.1 mV threshold, so it escapes, and
+       the table says so.
      - ``runs/testmode/coverage.md``

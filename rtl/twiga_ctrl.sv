@@ -11,7 +11,9 @@ module twiga_ctrl #(
     parameter int TRACK_CYCLES    = 8,   // TRK high before each later hold
     parameter int WAIT_CYCLES     = 12,  // after the steering moves of codes 1 and 2 (DC step at OUT)
     parameter int TOP_WAIT_CYCLES = 24,  // after the move to code 3, the largest DC step at OUT
-    parameter int LEVEL_WAIT_CYCLES = 5  // code 0 and the bank units leave OUT's DC level alone
+    parameter int ZERO_WAIT_CYCLES = 12, // after ZERO falls: the preamplifiers leave the overload of the
+                                         // hold's threshold step and DET rises to code 0's level
+    parameter int LEVEL_WAIT_CYCLES = 5  // the bank units leave OUT's DC level alone
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -140,7 +142,7 @@ module twiga_ctrl #(
                         b_n   = therm(2'd3);
                     end else begin   // steering to this code, bank at the code below
                         case (code)
-                            2'd0:    cnt_n = CW'(LEVEL_WAIT_CYCLES - 1);
+                            2'd0:    cnt_n = CW'(ZERO_WAIT_CYCLES - 1);
                             2'd3:    cnt_n = CW'(TOP_WAIT_CYCLES - 1);
                             default: cnt_n = CW'(WAIT_CYCLES - 1);
                         endcase

@@ -9,9 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from twiga import coverage  # noqa: E402
 
-REFERENCE = coverage.FAULTS[0]
-STUCK = coverage.FAULTS[1]
-OPEN = next(fault for fault in coverage.FAULTS if fault.name == "open_segment")
+FAULT = {fault.name: fault for fault in coverage.FAULTS}
+REFERENCE = FAULT["none"]
+SCHEMATIC_REFERENCE = FAULT["none_schematic"]
+STUCK = FAULT["stuck_steering"]
+OPEN = FAULT["open_segment"]
 
 # a record as run_fault writes it, with signoff's own lines that must not be read as figures
 RECORD = """{generated}
@@ -70,6 +72,15 @@ def test_summary_rows(tmp_path):
     assert rows[0].endswith("| passes |")
     assert "| testmode_stuck | 0 | 3 | -0.04 |" in rows[1] and rows[1].endswith("| caught |")
     assert rows[2].endswith("| escape |")
+
+
+def test_a_schematic_fault_is_judged_against_the_schematic_run(tmp_path):
+    assert OPEN.schematic and SCHEMATIC_REFERENCE.schematic and not REFERENCE.schematic
+    passed, failed = (coverage.read_figures(write(tmp_path, f"{n}.txt", passed=n)) for n in (1, 0))
+    table = coverage.summary("ss_hot", [(REFERENCE, failed), (SCHEMATIC_REFERENCE, passed), (OPEN, failed)], "abc")
+    assert table.splitlines()[-1].endswith("| caught |")
+    table = coverage.summary("ss_hot", [(REFERENCE, passed), (SCHEMATIC_REFERENCE, failed), (OPEN, failed)], "abc")
+    assert "void" in table.splitlines()[-1]
 
 
 def test_summary_voids_catches_when_the_reference_fails(tmp_path):

@@ -24,17 +24,23 @@ class Fault:
     bench: str
     patch: str | None
     about: str
+    schematic: bool = False  # run on the schematic core (--schematic), against the schematic fault-free run
 
 
-# The fault-free run comes first: a fault counts as caught only where it passes.
+# The fault-free runs come first: a fault counts as caught only where the fault-free run of the same
+# netlists passes. The open segment is a patch to the core's netlist, which the extracted core does not
+# read, so it runs on the schematic core.
 FAULTS = (
     Fault("none", "testmode", None, "no fault"),
+    Fault("none_schematic", "testmode", None, "no fault, schematic core", schematic=True),
     Fault("stuck_steering", "testmode_stuck", None, "steering line S0 stuck high"),
     Fault("stuck_bank", "testmode_bank", None, "bank line B0 stuck low"),
-    Fault("open_segment", "testmode", "open_segment.patch", "load cascode of segment 2 open"),
+    Fault("open_segment", "testmode", "open_segment.patch", "load cascode of segment 2 open, schematic core",
+          schematic=True),
     Fault("dead_bias", "testmode", "dead_bias.patch", "bias block supply open"),
     Fault("dead_detector", "testmode", "dead_detector.patch", "DET buffer supply open"),
 )
+CORE_GDS = Path("build/gds/twiga_core.gds")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NEEDED = ("seq_pass", "fail_code", "judged_step_min_mv", "judged_step_max_mv")
@@ -89,17 +95,24 @@ def outcome(fault, figures, reference_passes):
     return "caught"
 
 
+def reference_of(fault):
+    """The fault-free run that a fault is judged against: the one on the same core netlist."""
+    return "none_schematic" if fault.schematic else "none"
+
+
 def summary(corner, results, tree):
     """Markdown table of the outcomes; results is a list of (fault, figures or an error text)."""
-    reference = next((figures for fault, figures in results if fault.name == "none"), None)
-    reference_passes = reference["seq_pass"] == 1 if isinstance(reference, dict) else None
+    passes = {fault.name: figures["seq_pass"] == 1 if isinstance(figures, dict) else None
+              for fault, figures in results}
     lines = [
         GENERATED,
         "",
         f"# Test-mode fault coverage at {corner}",
         "",
         f"Each row is one run of the named bench through `signoff sim` at {corner}, recorded with its "
-        f"tree in `coverage_<fault>_{corner}.txt` beside this file. Tree of the last run: {tree}.",
+        f"tree in `coverage_<fault>_{corner}.txt` beside this file. Tree of the last run: {tree}. "
+        f"Runs marked schematic core use every block's schematic and are judged against the schematic "
+        f"fault-free run; the others simulate the extracted core.",
         "",
         "| Fault | Bench | seq_pass | fail_code | Smallest judged step (mV) | Largest judged step (mV) | Outcome |",
         "|---|---|---|---|---|---|---|",
@@ -109,7 +122,7 @@ def summary(corner, results, tree):
             lines.append(
                 f"| {fault.about} | {fault.bench} | {figures['seq_pass']:.0f} | {figures['fail_code']:.0f} "
                 f"| {figures['judged_step_min_mv']:.2f} | {figures['judged_step_max_mv']:.2f} "
-                f"| {outcome(fault, figures, reference_passes)} |")
+                f"| {outcome(fault, figures, passes.get(reference_of(fault)))} |")
         else:
             lines.append(f"| {fault.about} | {fault.bench} | | | | | no result: {figures} |")
     return "\n".join(lines) + "\n"
@@ -143,6 +156,17 @@ def prepare(root, fault, corner, tree):
     dest = root / WORK / fault.name
     copy_tree(root, dest)
     header = [GENERATED, f"fault: {fault.about}; bench {fault.bench} at {corner}; tree {tree}"]
+    if not fault.schematic:
+        # the drawn core, as `make layout` built it from this tree
+        if not (root / CORE_GDS).is_file():
+            record = root / record_path(fault, corner)
+            record.write_text("\n".join(header + [f"no {CORE_GDS}: run make layout first"]) + "\n")
+            return f"no {CORE_GDS}"
+        (dest / CORE_GDS).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / CORE_GDS, dest / CORE_GDS)
+        header.append(f"core: extracted from {CORE_GDS}")
+    else:
+        header.append("core: schematic (signoff sim --schematic)")
     if fault.patch:
         patch = root / PATCHES / fault.patch
         done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(dest), "-i", str(patch)],
@@ -160,6 +184,8 @@ def simulate(root, fault, corner, signoff, header):
     dest = root / WORK / fault.name
     record = root / record_path(fault, corner)
     command = [signoff, "sim", CONFIG, fault.bench, "--corner", corner, "--out", "build/sim"]
+    if fault.schematic:
+        command.append("--schematic")
     done = subprocess.run(command, cwd=dest, capture_output=True, text=True)
     log = dest / "build/sim/spec" / fault.bench / corner / "run.log"
     text = header + ["command: " + " ".join(command), f"exit status: {done.returncode}",

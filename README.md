@@ -31,8 +31,8 @@ A production test mode checks the four settings and each bank unit from DC pins 
 
 The figures below come from `signoff sim signoff/twiga.toml BENCH --corner C` runs on the circuits of
 this commit, with twiga_core as its extracted layout and every other block as its schematic (hand-written
-netlists with junction areas). The runs are recorded under `runs/testmode/extracted/` and
-`runs/detmc/`; the short benches were run with `signoff sim signoff/twiga.toml rf noise stab startup idd
+netlists with junction areas). The runs are recorded under `runs/testmode/extracted/`,
+`runs/testmode/coverage_*` (ss_hot and the two stuck lines) and `runs/detmc/`; the short benches were run with `signoff sim signoff/twiga.toml rf noise stab startup idd
 --corner tt,ss_hot,ss_cold,ff_cold`. The yield row was not run on this commit.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
@@ -44,23 +44,27 @@ netlists with junction areas). The runs are recorded under `runs/testmode/extrac
 | Smallest gain step (dB) | at least 2.25 | 2.99 | 2.95 | 2.67 | 2.97 |
 | Largest gain step (dB) | at most 3.75 | 3.18 | 3.12 | 3.18 | 3.14 |
 | Least mu, 0.05 to 30 GHz, codes and test bank states | at least 1 | 1.06 | 1.05 | 1.13 | 1.13 |
-| Detector difference between adjacent settings (mV) | at least 5 | 14.7 | 10.6 | 15.2 | 18.0 |
-| Test sequencer passes | 1 | 1 | **0** | 1 | 1 |
-| Smallest judged step (mV) | | 7.5 | 4.2 | 7.5 | 10.0 |
+| Detector difference between adjacent settings (mV) | at least 5 | 16.5 | 12.0 | 17.5 | 19.8 |
+| Test sequencer passes | 1 | 1 | 1 | 1 | 1 |
+| Smallest judged step (mV) | | 8.4 | 6.8 | 8.6 | 11.0 |
 | Start-up time after the supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Core current after start-up (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 |
 | Supply current, TEST low (mA) | at most 5.5 at tt | 2.37 |  |  |  |
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
 | Test fails with B0 stuck low (project row) | 0 | | 0 | | |
-| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | **0.34** | | |
-| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 2.9 | | 2.66 | | |
+| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 1.62 | | |
+| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.8 | | 4.07 | | |
 
-The sequencer misses at ss_hot. Its first comparison (code 0) comes five cycles after the zero phase,
-while DET is still 6.4 mV below the level it settles to, and it fails although the logged step is
-4.2 mV against 2.3 mV on HLO. The detmc rows are read over the 48 of 50 samples that decided. The
-comparison's threshold spreads with a sigma of 0.15 mV from mismatch and about 0.23 mV from the noise
-estimate, against 4.9 mV for the first cut's bare StrongARM, but it sits 0.86 mV below the injected
-threshold, so the margin to a zero step is short. Both are in `signoff/pending` with their figures.
+The test passes at every corner. Its first comparison (code 0) waits twelve cycles after the zero phase,
+and the smallest judged step is 6.8 mV (ss_hot, code 1). Over 50 seeds at ss_hot the comparison's
+effective threshold is 3.12 mV with a sigma of 0.17 mV from mismatch and about 0.23 mV from the noise
+estimate, against 4.9 mV for the first cut's bare StrongARM. The upper detmc limit is the smallest
+judged step less 1 mV. The tester integrates with the trapezoidal rule (doc/design_notes.md).
+
+`make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
+steering line, a stuck bank line, a dead bias and a dead detector. An open load cascode of segment 2
+escapes: it shrinks the code-1 step to 4.4 mV, which is still above the threshold. That case runs on
+the schematic core, because the fault is a patch to the core's netlist.
 
 The drawn core passes the kit's DRC and LVS (`signoff run signoff/twiga_core.toml`), and its own row,
 the core's voltage gain OUT/G at 7 GHz at the top code, is at least 3.3 dB at every corner. Its
@@ -69,9 +73,10 @@ extracted wiring is 23.4 fF on OUT (budget 25 fF) and 16.6 fF on G (budget 15 fF
 is simulated as a device of its own (doc/design_notes.md). The layout is shown in
 `doc/twiga_core_layout.png`.
 
-A testmode run takes 38.5 to 40.4 minutes a corner on one thread on the extracted core, over the
-plan's 15 minutes. The crossings of the ranges are recorded in `runs/crossings/`, where one test-only
-bank state at ff_hot_wcs gives mu of 0.973.
+A testmode run takes 21.8 minutes at ss_hot on one thread on the extracted core, alone on the machine and
+about as long with other runs sharing the cores, over the plan's 15 minutes (`runs/testmode/time/`). The crossings of the ranges
+are recorded in `runs/crossings/`. One test-only bank state at ff_hot_wcs gives mu of 0.973 there, and
+detmc decides at all six crossings.
 
 The nodal model that `make size` solves now carries the extracted wiring. The model row of the
 specification is not built yet.

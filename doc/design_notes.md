@@ -236,3 +236,87 @@ core, and removing both comparators brought it to 69 s, because the extraction w
 device of its own and each comparator grew a preamplifier of about 40 devices. KLU as the linear solver
 took the slice to 95 s with the same step control, so the tester uses it (the deck has no `.noise`,
 which KLU breaks).
+
+## The code-0 comparison came before DET had risen
+
+With the extracted core the test failed at ss_hot (seq_pass 0, `runs/testmode/extracted/`, before the
+change below). The code-0 comparison came five cycles after ZERO fell, when DET was still 6.4 mV below
+the level that it settles to, so the judged step read 4.2 mV. The settled step was 10.6 mV. After ZERO
+falls DET rises through the follower and the AC coupling, and the preamplifiers are still leaving the
+overload of the hold's threshold step. Code 0 now waits twelve cycles (ZERO_WAIT_CYCLES), which is the
+settle that the detmc bench already gave its first strobe. On a deck of the same circuit at ss_hot, DET
+was within 0.3 mV of its strobe value 89 ns after the hold (ss_hot and ss_cold). The code-0 step then
+read 12.2 mV at ss_hot and 21.5 mV at ss_cold, and both runs passed. The wave decks are recorded in
+`runs/testmode/time/settle_ss_hot.txt` and `settle_ss_cold.txt`.
+
+## The detmc search left samples undecided
+
+Two of 50 samples gave no threshold. Three causes were found:
+
+- The transient stopped at 532 ns, but twelve strobes 30 ns apart reach 591 ns, so a long search read
+  past its end.
+- The bisection window was centred on HLO's step, which lies about 0.9 mV above the typical threshold,
+  so the first strobes were spent outside it.
+- With 19 ns between an amplitude change and the next strobe, DET still lagged by about a quarter of the
+  change (its time constant is about 15 ns at ss_hot). The same sample's threshold came out 0.2 mV apart
+  along two search paths (seed 28: 1.25 and 1.53 mV).
+
+The search is now a plain bisection between the zero trial and the smallest step that set CLO. The
+strobes are 50 ns apart, and the transient runs to 820 ns. Seed 28 decided with a 0.06 mV bracket. All
+50 samples at ss_hot and all six crossings now decide (`runs/detmc/ss_hot_50.txt`,
+`runs/crossings/detmc.txt`). A sample costs about 100 s instead of 80 s.
+
+## The low threshold sat too close to a zero step
+
+With THLO - THREF = 2.5 mV the effective threshold's mean was 1.72 mV. Less three sigma of mismatch
+(0.15 mV) and three sigma of the noise estimate (0.23 mV), it stood 0.34 mV above a zero step, against
+the 1 mV that the row asks. The smallest judged step rose from 4.2 to 6.8 mV with the code-0 wait (ss_hot,
+code 1), so there was room above. THLO - THREF is now 4.0 mV. Seeds 3, 7 and 28 put the threshold at
+3.16, 3.10 and 2.76 mV, and over 50 samples it is 3.12 mV with a sigma of 0.17 mV. The upper limit of
+detmc_thr_below_step follows its definition: the smallest judged step of the testmode runs at any
+corner, less 1 mV. With the five-cycle code-0 wait that gave 2.9 mV, from a 4.2 mV step. With the
+runs of this circuit it gives 5.8 mV, from 6.83 mV at ss_hot, and the row reads 4.07 mV. The lower row
+reads 1.62 mV (`runs/detmc/ss_hot_50.txt`).
+
+## Gear integration read the tone low
+
+The tester and detmc decks used gear integration. On the detector and bias alone at ss_hot, a 20 mV
+tone on OUT moved DET by 4.91 mV with gear at a 10 ps limit, 5.40 mV with gear at 2 ps, 5.19 mV with
+trapezoidal integration at 10 ps and 5.46 mV with trapezoidal at 2 ps
+(`runs/testmode/time/integration_det_ss_hot.txt`). Gear's damping takes about a tenth of the step at the
+tester's time step, which is set by truncation error and not by the 10 ps limit (10, 15 and 20 ps gave
+the same steps and times). The tester now integrates with the trapezoidal rule. On a 420 ns slice it ran
+1.5 times faster and read the code-0 step 1.4 mV higher. detmc keeps gear: its figure is the DET step
+at the comparator, which it reads directly, however the tone maps onto it.
+
+## The open-segment fault no longer reached the core
+
+The open-segment fault of `make coverage` is a patch to `spice/twiga_core.spice`. Since twiga_core runs
+as its extracted layout, the patched netlist was never read. The coverage copies also lacked the
+built GDS, so every run stopped before simulating. `make coverage` now builds the layout first, copies
+`build/gds/twiga_core.gds` into each fault's tree, and runs the open segment with `--schematic`, beside
+a fault-free run of the schematic core that judges it. That fault escapes at ss_hot. The code-1 step
+falls from 7.9 to 4.4 mV, which is still above the 3.1 mV threshold, and the largest step is 60 mV
+against 63 mV healthy, far below HHI. The other four faults are caught (`runs/testmode/coverage.md`).
+To catch it, the low threshold would have to sit above 4.4 mV. It would then fall within 1 mV of the
+smallest healthy judged step (6.8 mV) once three sigma of spread is counted.
+
+## Where a testmode run's time goes
+
+On the first 100 ns of the ss_hot deck (`runs/testmode/time/profile_100ns_ss_hot.txt`), 90 % of the
+time is device evaluation. About 12,000 time points are accepted and 2,500 rejected, at about three
+Newton iterations each. Replacing the extracted core with its schematic took 34 % off, and removing
+both comparators 36 %. The step that truncation error sets is about 8 ps, so the 10 ps limit does not
+bind.
+
+Three attempts were recorded:
+
+1. KLU took a 60 ns slice from 141 to 95 s.
+2. A step limit of 15 or 20 ps in place of 10 ps changed nothing.
+3. Trapezoidal integration took a 420 ns slice from 536 to 364 s (`runs/testmode/time/`).
+
+The sequence cannot be shortened much. After codes 1 and 2, DET is still rising by about 0.03 mV/ns
+when the strobe comes (`runs/testmode/time/settle_ss_hot.txt`). At ss_hot the zero phase ends with DET
+still falling by about 0.013 mV/ns, so zero_drift_mv reads -0.81 mV. Cutting the zero phase from 16 to
+8 cycles would save about 5 % of the run. A run now takes 21.8 minutes at ss_hot on one thread,
+against the 15-minute budget.

@@ -13,8 +13,12 @@ schematic.
 | testmode/attempt2_summary.txt | the same, second round | ss_hot missed seq_pass by 15 uV at code 1, because the zero switch passed only half the tone |
 | testmode/attempt3_summary.txt | the same, third round | ss_hot missed seq_pass at code 1 again: the steering step alone was 3.4 mV against 3.5 mV on HLO |
 | testmode/testmode_stuck_ss_hot.txt | `make testmode TESTMODE=testmode_stuck CORNER=slow` | steering line S0 stuck high must give seq_pass 0 |
-| testmode/extracted/*.txt | `signoff sim signoff/twiga.toml testmode --corner C` (and `testmode_stuck`, `testmode_bank` at ss_hot) | the test on the extracted core with the offset-cancelled comparison and the bank judged; seq_pass misses at ss_hot at code 0 |
+| testmode/extracted/testmode_*.txt | `signoff sim signoff/twiga.toml testmode --corner C` | the test on the extracted core with the twelve-cycle code-0 wait, THLO - THREF of 4.0 mV and trapezoidal integration; seq_pass met at the four corners |
+| testmode/extracted/before_zero_wait_*.txt | the same (and `testmode_stuck`, `testmode_bank` at ss_hot), with the five-cycle code-0 wait, THLO - THREF of 2.5 mV and gear integration | seq_pass missed at ss_hot at code 0, where DET had not risen yet |
+| testmode/time/ | hand-run copies of the testmode deck, described in each file | where the time of a testmode run goes, the integration methods compared, and DET's settling in each wait |
 | testmode/extracted/attempt_before_klu.txt | the same, before KLU and before the detector change | ff_cold passed in 2690 s; ss_hot ran past 50 minutes |
-| testmode/sequence_rounds.txt, testmode/coverage*.{md,txt} | `make coverage` and the rounds of the new sequence | the fault list at ss_hot on the schematic core with the first detector's sinks held biased |
-| detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot -j 3` | the effective low threshold over 50 fixed seeds, 2 undecided |
-| crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges |
+| testmode/coverage*.{md,txt} | `make coverage` | the fault list at ss_hot on the circuit of this commit: the extracted core, and the schematic core for the open segment with its own fault-free run; the open segment escapes |
+| testmode/sequence_rounds.txt | the rounds of the new sequence | the sequence on the schematic core with the first detector's sinks held biased |
+| detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 50 -j 3` | the effective low threshold over 50 fixed seeds, all decided, with each sample's figures |
+| crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges; its detmc lines are from the earlier search |
+| crossings/detmc.txt | `signoff sim benches/crossings.toml detmc --corner` (the six crossings) | detmc with the bisection search, decided at every crossing |
