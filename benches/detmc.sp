@@ -30,9 +30,10 @@ Rthhi thhi_s thhi 1k
 * operating point, two clocks of synchronizer, then ZERO, TRK and AZ rise at 40 ns. AZ falls
 * one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is first high from 250
 * to 260 ns after the twelve-cycle settle, then again every 50 ns. In noise mode every line
-* but STRB starts high. The first strobe waits twelve cycles rather than code 0's five:
-* 50 ns after ZERO falls, the preamplifiers are still coming out of the overload that the
-* hold's threshold step puts on them, and their gain was half that of later strobes.
+* but STRB starts high. The first strobe comes after the twelve-cycle settle that twiga_ctrl
+* gives code 0: 50 ns after ZERO falls, the preamplifiers are still coming out of the overload
+* that the hold's threshold step puts on them, and their gain was half that of later strobes.
+* The strobe period here and the control section's strobe_period must agree.
 .param on0={noisemode*vdd}
 Vtest test_q 0 pwl(0 {on0} 10.1n {on0} 10.15n {vdd})
 Vzero zero_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 130.1n {vdd} 130.15n 0)
@@ -71,6 +72,7 @@ let amp_first = 0.0215
 let amp_large = 0.06
 let resolution_mv = 0.1
 let strobes_max = 12
+let strobe_period = 50e-9
 let zero_step = 0
 let center = 0
 let lo_step = 0
@@ -87,7 +89,7 @@ let pause = 0
 let before = 0
 let target = 0
 
-* Zero trial: no tone, and DET sits 1.7 mV below HLO, far from balance, so a 100 ps step
+* Zero trial: no tone, and DET sits about 4 mV below HLO, far from balance, so a 100 ps step
 * limit serves. CLO must stay low. HLO's step here is the injected threshold through the
 * hold, which centres the search.
 alterparam amp = 0
@@ -108,9 +110,9 @@ echo "trial 0 $&zero_step $&clo_d $&chi_d $&center" >> detmc_trials.txt
 * Its hold is taken with the first amplitude on, near the threshold at ss_hot. The
 * transient pauses 0.8 ns after each strobe falls, and the tone's next amplitude is applied
 * there, 39 ns before the next strobe. DET follows an amplitude change with a time constant
-* of about 15 ns at ss_hot; with 19 ns the same sample's threshold came out 0.2 mV apart
-* between two search paths, with 39 ns the residual is a few percent of the last change, and
-* the step is read where the comparator sees it. A
+* of about 15 ns at ss_hot, which leaves about 7 % of the last change after 39 ns. With 19 ns
+* (strobes 30 ns apart) seed 28 decided at 1.53 mV along one search path, while another had
+* bracketed it between 1.14 and 1.37 mV. The step is read where the comparator sees it. A
 * decision leaves no trace in the next one: with a fixed schedule of steps above and below
 * the threshold, the latch input at equal DET steps differed by under 2 uV referred to DET.
 * The amplitudes bisect the DET step between the largest step that left CLO low (at first
@@ -128,15 +130,16 @@ reset
 * uninterrupted transient to 0.1 uV.
 let pause = 260.9e-9
 stop when time > $&pause
-* the transient reaches past the last strobe that strobes_max allows (810.9 ns)
-tran 20p 820n 0 20p
+* the transient reaches past the last strobe that strobes_max allows
+let t_stop = 260.9e-9 + strobe_period*(strobes_max - 1) + 9e-9
+tran 20p $&t_stop 0 20p
 meas tran held_search find v(det) at=119n
 
 let j = 0
 while j < strobes_max
   set t = "$&j"
-  let before = 249e-9 + 50e-9*j
-  let pause = 260.9e-9 + 50e-9*j
+  let before = 249e-9 + strobe_period*j
+  let pause = 260.9e-9 + strobe_period*j
   meas tran level$t find v(det) at=$&before
   meas tran hlo$t find v(hlo) at=$&before
   meas tran clo$t find v(clo) at=$&pause
@@ -188,7 +191,7 @@ while j < strobes_max
 
   * A stop on time equal to the pause was passed over at some strobes, so each pause is the
   * first point after its time, and the stop is replaced before every resume.
-  let pause = 260.9e-9 + 50e-9*j
+  let pause = 260.9e-9 + strobe_period*j
   delete all
   stop when time > $&pause
   resume

@@ -19,9 +19,9 @@ Xpad rfin 0 pad_esd
 
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
 * The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
-* node takes about 0.87 of each difference and the hold switch adds its pedestal, so HLO sits about
-* 3.7 mV and HHI 104 mV above the held level at ss_hot; the low comparison then flips near a 3 mV
-* step, midway between a zero step and the smallest judged step (benches/detmc.sp).
+* node takes about 0.87 of each difference and the hold switch adds its pedestal, so HLO sits 3.8
+* to 5.7 mV and HHI about 106 mV above the held level at ss_hot; the low comparison flips near a
+* 3.1 mV step (benches/detmc.sp), between a zero step and the smallest judged step.
 Vthref thref_s 0 0.1
 Vthlo thlo_s 0 0.1040
 Vthhi thhi_s 0 0.22

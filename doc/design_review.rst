@@ -279,9 +279,9 @@ testmode at the four corners, detmc over 50 seeds and at the crossings, and the 
        4.2 to 6.8 mV (code 1).
      - testmode at every corner (``runs/testmode/extracted/``)
    * - 7
-     - The detmc search left 2 of 50 samples undecided and read one sample's threshold 0.2 mV apart
-       along two search paths, because its transient ended early, its window sat off centre and DET
-       lagged an amplitude change that came 19 ns before a strobe.
+     - The detmc search left 2 of 50 samples undecided, because its transient ended early and its
+       window sat off centre. Along two search paths seed 28 came out at 1.53 mV and between 1.14 and
+       1.37 mV, because DET lagged an amplitude change that came 19 ns before a strobe.
      - A plain bisection from the zero trial, strobes 50 ns apart and a transient that covers every
        strobe that the search allows.
      - detmc rows over 50 seeds at ss_hot (all decided); detmc at the six crossings

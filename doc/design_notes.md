@@ -258,8 +258,8 @@ Two of 50 samples gave no threshold. Three causes were found:
 - The bisection window was centred on HLO's step, which lies about 0.9 mV above the typical threshold,
   so the first strobes were spent outside it.
 - With 19 ns between an amplitude change and the next strobe, DET still lagged by about a quarter of the
-  change (its time constant is about 15 ns at ss_hot). The same sample's threshold came out 0.2 mV apart
-  along two search paths (seed 28: 1.25 and 1.53 mV).
+  change (its time constant is about 15 ns at ss_hot). Seed 28 decided at 1.53 mV along one search
+  path, while another had bracketed it between 1.14 and 1.37 mV.
 
 The search is now a plain bisection between the zero trial and the smallest step that set CLO. The
 strobes are 50 ns apart, and the transient runs to 820 ns. Seed 28 decided with a 0.06 mV bracket. All
