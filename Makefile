@@ -25,7 +25,7 @@ CORE_GDS := build/gds/twiga_core.gds
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params layout rules layout-png bench mc testmode coverage crossings plots check test signoff clean
+.PHONY: all luts size params layout rules layout-png bench mc testmode coverage crossings plots logic check test signoff clean
 
 all: params
 
@@ -95,6 +95,10 @@ coverage: $(CORE_GDS)
 # gain, S11 and mu of the schematic at tt, for the documents
 plots:
 	$(PYTHON) -m twiga.plots --out doc
+
+# the sequencer's own bench, reset test and routed flow (about 1.5 minutes)
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic reset flow --corner tt --out build/logic
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,15 +12,20 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "twiga_ctrl.sv"
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on the PATH")
+
+
 def test_iverilog_compiles(tmp_path):
+    need("iverilog")
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "ctrl.vvp"), str(RTL)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
 def test_yosys_synthesises_without_latches(tmp_path):
+    need("yosys")
     script = f"read_slang {RTL}; synth -top twiga_ctrl; check -assert; stat"
     env = dict(os.environ, TMPDIR="/tmp")  # abc hangs under a long TMPDIR
     done = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],

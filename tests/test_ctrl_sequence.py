@@ -110,7 +110,7 @@ def test_auto_zero_falls_a_clock_before_each_hold(program):
     assert [hold - zero for hold, zero in zip(holds, zeros)] == [10] * 7
 
 
-def tester_stop_ns():
+def stop_time_ns():
     """The stop time of the tester's transient, in ns."""
     text = (ROOT / "benches" / "tester.spice").read_text()
     match = re.search(r"^tran\s+\S+\s+([0-9.]+)n\b", text, re.MULTILINE)
@@ -122,4 +122,4 @@ def test_done_after_the_last_strobe_and_within_the_run(program):
     # both benches raise TEST at 40 ns; the tester runs on at least 50 ns past DONE
     lines = run(program)
     last, done = times(lines, "strobe")[-1], times(lines, "done")[0]
-    assert last < done <= tester_stop_ns() - 50
+    assert last < done <= stop_time_ns() - 50

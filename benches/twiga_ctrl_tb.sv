@@ -1,0 +1,212 @@
+// Self-checking bench of twiga_ctrl against a behavioural model of the detector, hold and comparators
+
+`timescale 1ns/1ps
+
+module twiga_ctrl_tb;
+
+    // tester thresholds above THREF (benches/tester.spice: THREF 0.1, THLO 0.1040, THHI 0.22 V)
+    localparam real THRESHOLD_LOW_MV  = 4.0;
+    localparam real THRESHOLD_HIGH_MV = 120.0;
+
+    // DONE rises on the 163rd clock edge that sees TEST high: 2 synchroniser edges, IDLE, code 0
+    // (16 + 12 + 3) and six more steps of TRACK + wait + 3 edges (8 + 12, 8 + 12, 8 + 24, 3 x (8 + 5)).
+    // The testmode runs agree: the edge at 40 ns is the first to see TEST and DONE rises at 1661 ns
+    // (done_time in runs/testmode/extracted/testmode_tt.txt).
+    localparam int DONE_EDGE = 163;
+    localparam int STROBES   = 7;
+    localparam int TIMEOUT   = 400;
+
+    logic       clk = 1'b0, rst_n = 1'b0, test = 1'b0;
+    logic [1:0] gain = 2'd0;
+    logic       clo = 1'b0, chi = 1'b0;
+    wire  [2:0] s, b;
+    wire        zero, trk, az, strb, pass, done;
+    wire  [1:0] fail_code;
+
+    twiga_ctrl dut (.*);
+
+    always #5 clk = ~clk;
+
+    // Judged steps (mV) of the testmode runs on the extracted core, runs/testmode/extracted/testmode_<corner>.txt:
+    // "judged steering steps, codes 0 to 3" and "judged bank steps, units 2, 1 and 0".
+    // The held zero level is held1 of the same record.
+    typedef enum int {TT, SS_HOT, SS_COLD, FF_COLD} corner_t;
+    real zero_level_mv [4] = '{438.04, 282.36, 221.87, 600.58};
+    real steering_mv [4][4] = '{
+        '{17.2973,  8.3832, 22.8788, 44.2269},   // tt
+        '{12.2003,  6.8281, 16.3394, 32.8047},   // ss_hot
+        '{21.5326,  8.6367, 22.9753, 50.3342},   // ss_cold
+        '{21.4926, 10.9676, 30.1219, 52.7352}};  // ff_cold
+    real bank_mv [4][3] = '{                     // units 0, 1, 2
+        '{16.5283, 21.2932, 46.5311},
+        '{14.0681, 17.9238, 37.9404},
+        '{17.6527, 22.5301, 48.9570},
+        '{16.3234, 21.4037, 49.0595}};
+
+    // Analog model. The record fixes each judged step, and a sum of one term a line reproduces all seven:
+    // code 0 adds the all-dumped level, a low S_k adds the step of the code that moves it (S2 code 1,
+    // S1 code 2, S0 code 3), and a low B_k adds the step of removing unit k at the top code.
+    corner_t    corner;
+    logic [2:0] stuck_high_s, stuck_low_s, stuck_high_b, stuck_low_b;
+    logic       dead_detector;
+    real        segment0_scale;
+    real        held_mv;
+    int         strobes;
+
+    wire [2:0] s_seen = (s | stuck_high_s) & ~stuck_low_s;
+    wire [2:0] b_seen = (b | stuck_high_b) & ~stuck_low_b;
+
+    function automatic real det_mv(input logic [2:0] lines_s, input logic [2:0] lines_b, input logic zeroed);
+        real level;
+        level = zero_level_mv[corner];
+        if (dead_detector || zeroed)
+            return level;
+        level += steering_mv[corner][0];
+        if (!lines_s[2]) level += steering_mv[corner][1];
+        if (!lines_s[1]) level += steering_mv[corner][2];
+        if (!lines_s[0]) level += segment0_scale * steering_mv[corner][3];
+        for (int k = 0; k < 3; k++)
+            if (!lines_b[k]) level += bank_mv[corner][k];
+        return level;
+    endfunction
+
+    // hold at TRK's fall, decision at STRB's rise, kept by the output latch until the next strobe
+    always @(negedge trk) held_mv = det_mv(s_seen, b_seen, zero);
+
+    always @(posedge strb) begin
+        real step;
+        step = det_mv(s_seen, b_seen, zero) - held_mv;
+        strobes++;
+        #1;
+        clo = step > THRESHOLD_LOW_MV;
+        chi = step > THRESHOLD_HIGH_MV;
+    end
+
+    // checks
+    int failures = 0, checks = 0;
+
+    task automatic check(input string name, input string what, input int got, input int expected);
+        checks++;
+        if (got !== expected) begin
+            failures++;
+            $display("FAIL %s: %s is %0d, expected %0d", name, what, got, expected);
+        end
+    endtask
+
+    string corner_names [4] = '{"tt", "ss_hot", "ss_cold", "ff_cold"};
+
+    task automatic run_case(input string fault, input logic expect_pass, input logic [1:0] expect_code);
+        string name;
+        int edges, done_edge, done_rises;
+        logic done_before;
+        name = {corner_names[corner], " ", fault};
+
+        // TEST high between two edges, then count edges until DONE
+        @(negedge clk);
+        strobes = 0;
+        test = 1'b1;
+        edges = 0;
+        done_edge = -1;
+        done_rises = 0;
+        done_before = done;
+        while (edges < TIMEOUT) begin
+            @(posedge clk);
+            edges++;
+            #1;
+            if (done && !done_before) begin
+                done_rises++;
+                if (done_edge < 0) done_edge = edges;
+            end
+            done_before = done;
+        end
+        check(name, "DONE rises", done_rises, 1);
+        check(name, "DONE edge", done_edge, DONE_EDGE);
+        check(name, "strobes", strobes, STROBES);
+        check(name, "PASS", pass, expect_pass);
+        check(name, "FAIL_CODE", fail_code, expect_code);
+
+        // TEST low brings back the normal decoder and clears the results
+        @(negedge clk);
+        test = 1'b0;
+        repeat (4) @(posedge clk);
+        #1;
+        check(name, "DONE after TEST falls", done, 0);
+        check(name, "PASS after TEST falls", pass, 0);
+    endtask
+
+    task automatic healthy();
+        stuck_high_s = 3'b000;
+        stuck_low_s = 3'b000;
+        stuck_high_b = 3'b000;
+        stuck_low_b = 3'b000;
+        dead_detector = 1'b0;
+        segment0_scale = 1.0;
+    endtask
+
+    // expected thermometer lines of a gain code: 3 -> 000 (top) ... 0 -> 111
+    function automatic logic [2:0] lines_of(input logic [1:0] code);
+        return 3'b111 >> code;
+    endfunction
+
+    initial begin
+        healthy();
+        corner = TT;
+        held_mv = 0.0;
+        #23 rst_n = 1'b1;
+
+        // normal mode: S and B follow GAIN one clock later, the test lines stay low
+        for (int code = 0; code < 4; code++) begin
+            @(negedge clk);
+            gain = code[1:0];
+            @(posedge clk);
+            #1;
+            check($sformatf("normal gain %0d", code), "S", s, lines_of(code[1:0]));
+            check($sformatf("normal gain %0d", code), "B", b, lines_of(code[1:0]));
+            check($sformatf("normal gain %0d", code), "ZERO TRK AZ STRB", {zero, trk, az, strb}, 0);
+            check($sformatf("normal gain %0d", code), "PASS DONE", {pass, done}, 0);
+        end
+        gain = 2'd1;
+
+        for (int c = 0; c < 4; c++) begin
+            corner = corner_t'(c);
+
+            healthy();
+            run_case("healthy", 1'b1, 2'd0);
+
+            // a stuck steering line removes the step of the code that moves it, either way
+            for (int k = 0; k < 3; k++) begin
+                healthy();
+                stuck_high_s[k] = 1'b1;
+                run_case($sformatf("S%0d stuck high", k), 1'b0, 2'(3 - k));
+                healthy();
+                stuck_low_s[k] = 1'b1;
+                run_case($sformatf("S%0d stuck low", k), 1'b0, 2'(3 - k));
+            end
+
+            // a stuck bank line removes its unit's step, reported as the code 3 - k
+            for (int k = 0; k < 3; k++) begin
+                healthy();
+                stuck_high_b[k] = 1'b1;
+                run_case($sformatf("B%0d stuck high", k), 1'b0, 2'(3 - k));
+                healthy();
+                stuck_low_b[k] = 1'b1;
+                run_case($sformatf("B%0d stuck low", k), 1'b0, 2'(3 - k));
+            end
+
+            // no step anywhere: the first comparison fails
+            healthy();
+            dead_detector = 1'b1;
+            run_case("dead detector", 1'b0, 2'd0);
+
+            // segment 0 four times too strong: code 3's step (131 to 211 mV) is above THHI
+            healthy();
+            segment0_scale = 4.0;
+            run_case("segment 0 step x4", 1'b0, 2'd3);
+        end
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
