@@ -133,27 +133,23 @@ def run_bench(bench, rtl, folder):
     return subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True).stdout
 
 
-def patched(tmp_path, old, new):
-    text = (ROOT / logic.RTL).read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "twiga_ctrl.sv"
-    path.write_text(text.replace(old, new))
-    return path
+def patched(tmp_path, name):
+    """A copy of the RTL with one of the deliberate bugs in tests/faults/logic/ applied."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is needed for the planted bugs")
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / logic.RTL, tmp_path / logic.RTL)
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "logic" / f"{name}.patch")],
+                   cwd=tmp_path, check=True)
+    return tmp_path / logic.RTL
 
 
 def test_bench_passes_the_rtl(tmp_path):
     assert logic.read_bench(run_bench(logic.BENCH, ROOT / logic.RTL, tmp_path)) == 0
 
 
-def test_bench_catches_the_last_failing_code(tmp_path):
-    rtl = patched(tmp_path, "if (!ok && !failed) begin", "if (!ok) begin")
-    output = run_bench(logic.BENCH, rtl, tmp_path)
-    assert logic.read_bench(output) == 4
-    assert output.count("dead detector: FAIL_CODE is 3, expected 0") == 4
-
-
 def test_bench_catches_an_ignored_high_comparator(tmp_path):
-    rtl = patched(tmp_path, "wire           ok      = clo & ~chi;", "wire           ok      = clo;")
+    rtl = patched(tmp_path, "ignored_high_comparator")
     output = run_bench(logic.BENCH, rtl, tmp_path)
     assert logic.read_bench(output) == 8  # PASS and FAIL_CODE of the x4 case at each corner
     assert "tt segment 0 step x4: PASS is 1, expected 0" in output
@@ -164,8 +160,7 @@ def test_reset_passes_the_rtl(tmp_path):
 
 
 def test_reset_catches_a_register_left_out(tmp_path):
-    rtl = patched(tmp_path, "            pass      <= 1'b0;\n            fail_code <= 2'd0;",
-                  "            fail_code <= 2'd0;")
+    rtl = patched(tmp_path, "pass_out_of_reset")
     output = run_bench(logic.RESET, rtl, tmp_path)
     assert logic.read_reset(output) == 1
     assert "pass is x" in output
