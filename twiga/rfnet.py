@@ -1,6 +1,8 @@
 """Linear two-port, stability and noise reduction for the LNA."""
 
 import numpy as np
+import skrf
+from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -25,35 +27,19 @@ def _check_z0(z0):
 
 
 def y_to_s(y, z0=50.0):
-    y = _ports(y)
-    z0 = _check_z0(z0)
-    unit = np.eye(y.shape[1])
-    return np.linalg.solve((unit + z0 * y).transpose(0, 2, 1),
-                           (unit - z0 * y).transpose(0, 2, 1)).transpose(0, 2, 1)
+    return skrf.network.y2s(_ports(y), _check_z0(z0))
 
 
 def s_to_y(s, z0=50.0):
-    s = _ports(s)
-    z0 = _check_z0(z0)
-    unit = np.eye(s.shape[1])
-    return np.linalg.solve((unit + s).transpose(0, 2, 1),
-                           (unit - s).transpose(0, 2, 1)).transpose(0, 2, 1) / z0
+    return skrf.network.s2y(_ports(s), _check_z0(z0))
 
 
 def z_to_s(z, z0=50.0):
-    z = _ports(z)
-    z0 = _check_z0(z0)
-    unit = np.eye(z.shape[1])
-    return np.linalg.solve((z + z0 * unit).transpose(0, 2, 1),
-                           (z - z0 * unit).transpose(0, 2, 1)).transpose(0, 2, 1)
+    return skrf.network.z2s(_ports(z), _check_z0(z0))
 
 
 def s_to_z(s, z0=50.0):
-    s = _ports(s)
-    z0 = _check_z0(z0)
-    unit = np.eye(s.shape[1])
-    return z0 * np.linalg.solve((unit - s).transpose(0, 2, 1),
-                                (unit + s).transpose(0, 2, 1)).transpose(0, 2, 1)
+    return skrf.network.s2z(_ports(s), _check_z0(z0))
 
 
 # ---------------------------------------------------------------- figures
@@ -72,6 +58,37 @@ def mu_prime(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s22) ** 2) / (abs(s11 - delta * np.conj(s22)) + abs(s12 * s21))
+
+
+def rollett_k(s):
+    """Rollett's K from scikit-rf, for the record beside mu."""
+    s = _ports(s, two_port=True)
+    return np.real(skrf.Network(s=s, f=np.arange(1, s.shape[0] + 1), f_unit="Hz").stability)
+
+
+def cubic_1db(a1, a3):
+    """Input amplitude where y = a1 x + a3 x^3 has lost 1 dB, for a compressive a3."""
+    if a1 == 0 or a3 == 0 or np.sign(a1) == np.sign(a3):
+        return np.inf
+    return float(np.sqrt(0.145 * abs(a1 / a3)))
+
+
+def limiter_gain(drive):
+    """Fundamental gain of a unit hard limiter at an input amplitude of drive (in limits)."""
+    if drive <= 1:
+        return 1.0
+    ratio = 1 / drive
+    return 2 / np.pi * (np.arcsin(ratio) + ratio * np.sqrt(1 - ratio * ratio))
+
+
+def limiter_1db():
+    """Drive, in limits, where a hard limiter's fundamental has fallen by 1 dB."""
+    return brentq(lambda d: limiter_gain(d) - 10 ** (-1 / 20), 1.0, 10.0, xtol=1e-12)
+
+
+def available_dbm(amplitude, rs=50.0):
+    """Available power in dBm of a source of open-circuit amplitude and resistance rs."""
+    return 10 * np.log10(amplitude ** 2 / (8 * rs) / 1e-3)
 
 
 def db20(x):

@@ -22,3 +22,6 @@ schematic.
 | detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 50 -j 3` | the effective low threshold over 50 fixed seeds, all decided, with each sample's figures |
 | crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges; its detmc lines are from the earlier search |
 | crossings/detmc.txt | `signoff sim benches/crossings.toml detmc --corner` (the six crossings) | detmc with the bisection search, decided at every crossing |
+| model/summary.txt, model/<corner>_band.csv, model/<corner>_figures.csv | `make model` | the model bench at the four corners on the extracted core: per setting the model's gain and NF over 6.5 to 7.5 GHz, its input 1 dB compression, and the rf deck's gain at 7 GHz beside it |
+| model/attempts.md | `signoff sim signoff/twiga.toml model --corner C` | the rounds of the model against the transistors, with what changed in each |
+| model/fault_rd_length_from_width.txt | `signoff sim` on a patched copy (tests/faults/rd_length_from_width.patch) | the model fault: model_gain missed at the four corners |
