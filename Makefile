@@ -13,6 +13,8 @@ VDD ?=
 TEMP ?=
 SAMPLES ?= 300
 TESTMODE ?= testmode
+SIGNOFF_RUN ?= build/signoff
+MODEL_RUNS ?= runs/model
 
 # slow and fast name the configuration's ss_hot and ff_cold corners
 corner_name = $(or $(if $(filter slow,$(1)),ss_hot),$(if $(filter fast,$(1)),ff_cold),$(if $(filter typical,$(1)),tt),$(1))
@@ -25,7 +27,7 @@ CORE_GDS := build/gds/twiga_core.gds
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params layout rules layout-png bench mc testmode coverage crossings plots check test signoff clean
+.PHONY: all luts size params layout rules layout-png bench mc testmode coverage crossings plots datasheet check test signoff clean
 
 all: params
 
@@ -92,9 +94,13 @@ crossings: $(CORE_GDS)
 coverage: $(CORE_GDS)
 	$(PYTHON) -m twiga.coverage --corner ss_hot --jobs 3 --signoff $(SIGNOFF) $(if $(FAULTS),--only $(FAULTS))
 
-# gain, S11 and mu of the schematic at tt, for the documents
+# drawn from the model's records (runs/model) and the extracted-core testmode runs, with no simulation
 plots:
-	$(PYTHON) -m twiga.plots --out doc
+	$(PYTHON) -m twiga.plots --model $(MODEL_RUNS) --out doc
+
+# from the last whole signoff run (signoff run leaves SIGNOFF_RUN/twiga/spec and twiga_core/spec)
+datasheet: plots
+	$(PYTHON) -m twiga.datasheet --run $(SIGNOFF_RUN) --model $(MODEL_RUNS) --out doc/datasheet.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,247 +1,155 @@
-"""Gain, S11 and mu plots of the schematic at tt for the documents."""
+"""Datasheet plots from the model's and the test mode's records: python3 -m twiga.plots"""
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
-from twiga import blocksim, rfnet
+from twiga import datasheet
+from twiga.datasheet import CODES, CORNERS, DatasheetError, ROOT
 
-REPO = Path(__file__).resolve().parent.parent
-RUN_DIR = REPO / "build" / "plots"
-CODES = (3, 2, 1, 0)
-BAND = (6.75e9, 7.25e9)
-S11_TOP_LIMIT = -8.0
-S11_LOW_LIMIT = -6.0
-CAPTION = "schematic, tt, make plots"
-
-HEADER = """\
-{title}
-{libs}
-.temp 27
-.include {stdcells}
-.include {repo}/spice/twiga.spice
-.include {repo}/benches/fixtures/rf_source.spice
-.include {repo}/benches/fixtures/lg_coil.spice
-.include {repo}/benches/fixtures/pad_esd.spice
-.include {repo}/benches/fixtures/mixer_load.spice
-.include {repo}/benches/lines.spice
-
-.param vdd=1.2
-.param {code_params}
-
-VDD vdd 0 {{vdd}}
-VDDM vddm 0 {{vdd}}
-Vth thsrc 0 0.6
-Rth thsrc th 1k
-Xdut rfin out s2 s1 s0 b2 b1 b0 test zero trk az strb th th th clo chi vdd 0 twiga
-Xlines s2 s1 s0 b2 b1 b0 test zero trk az strb vdd 0 twiga_lines
-Xmix out vddm 0 mixer_load
-"""
-
-AC_BENCH = """
-* source, coil and pad
-Vsrc vs 0 dc 0 ac 1
-Xsrc vs a rf_source
-Xlg a rfin lg_coil
-Xpad rfin 0 pad_esd
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac lin 521 1e9 14e9
-wrdata {data} v(vs) v(a) v(out)
-.endc
-.end
-"""
-
-SP_BENCH = """
-* port 1 at RFIN with the coil outside, port 2 at OUT through a DC block
-V1 rfin 0 dc 0 ac 1 portnum=1 z0=50
-Xpad rfin 0 pad_esd
-V2 p2 0 dc 0 ac 1 portnum=2 z0=50
-Cblock p2 out 1n
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-sp dec 40 5e7 3e10
-wrdata {data} S_1_1 S_1_2 S_2_1 S_2_2
-.endc
-.end
-"""
+BAND = (6.75, 7.25)
+SIZE = (6.0, 4.0)
+DPI = 100
+STROBES = ("code 0", "code 1", "code 2", "code 3", "unit 2", "unit 1", "unit 0")
 
 
-class DataError(RuntimeError):
-    pass
+def limits(rows, name):
+    """(min, max) of a row of the configuration, so that the plots draw the locked limits."""
+    for row in rows:
+        if row.name == name:
+            return row.low, row.high
+    raise DatasheetError(f"signoff/twiga.toml has no row {name}")
 
 
-# reductions
-
-def read_wrdata(path, names):
-    """Frequency and complex vectors from a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no data file")
-    lines = path.read_text().splitlines()
-    columns = lines[0].split() if lines else []
-    expected = ["frequency"] + [name for name in names for _ in range(2)]
-    if [column.lower() for column in columns] != [name.lower() for name in expected]:
-        raise DataError(f"{path}: columns {columns}, expected {expected}")
-    rows = [line for line in lines[1:] if line.strip()]
-    if not rows:
-        raise DataError(f"{path}: no rows")
-    try:
-        table = np.loadtxt(rows, ndmin=2)
-    except ValueError as error:
-        raise DataError(f"{path}: garbled table ({error})") from None
-    if table.shape[1] != len(expected):
-        raise DataError(f"{path}: garbled table ({table.shape[1]} columns, expected {len(expected)})")
-    if not np.isfinite(table).all():
-        raise DataError(f"{path}: values that are not finite")
-    vectors = {name: table[:, 1 + 2 * i] + 1j * table[:, 2 + 2 * i] for i, name in enumerate(names)}
-    return table[:, 0], vectors
+def figure(title):
+    fig, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
 
 
-def available_gain_db(out, source):
-    return rfnet.db20(2 * out / source)
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
 
 
-def s11_db(node, source):
-    # the source resistance is 50 ohm, so 2 V(a)/V(vs) - 1 is S11 at the source
-    return rfnet.db20(2 * node / source - 1)
+def band_plot(band, column, axes):
+    """Model lines and transistor points of one column (1 gain, 2 S11) per code."""
+    for index, code in enumerate(CODES):
+        model = np.array(band["model"][code])
+        axes.plot(model[:, 0], model[:, column], color=f"C{index}", label=f"code {code}")
+        measured = band["transistors"].get(code)
+        if measured:
+            points = np.array(measured)
+            axes.plot(points[:, 0], points[:, column], "o", color=f"C{index}", markersize=4)
+    if any(band["transistors"].values()):
+        axes.plot([], [], "o", color="0.3", markersize=4, label="transistors")
 
 
-def two_port(s11, s12, s21, s22):
-    return np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+def gain_plot(band, rows, source, path):
+    fig, axes = figure(f"Gain at tt ({source})")
+    axes.axvspan(*BAND, color="0.9")
+    band_plot(band, 1, axes)
+    typical, _ = limits(rows, "gain_top_typ")
+    every, _ = limits(rows, "gain_top")
+    axes.plot([7, 7], [every, typical], "k_", markersize=12)
+    axes.axhline(typical, color="k", linestyle="--", linewidth=1, label=f"code 3 at tt, at least {typical:g} dB")
+    axes.axhline(every, color="0.4", linestyle=":", linewidth=1, label=f"code 3 at every corner, at least {every:g} dB")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_ylim(top=axes.get_ylim()[1] + 2)
+    axes.legend(fontsize=6, ncol=4, loc="upper center")
+    save(fig, path)
 
 
-# simulation
-
-def code_params(code):
-    # each step down from code 3 sets the next s and b pair, from bit 0 up
-    steered = 3 - code
-    return " ".join(f"{line}{i}={int(i < steered)}" for line in "sb" for i in range(3))
-
-
-def simulate(bench, code):
-    pdk_root, pdk, ngspice_dir = blocksim.kit_dir()
-    stdcells = pdk_root / pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    name = f"{bench}_code{code}"
-    data = f"{name}.txt"
-    header = HEADER.format(title=f"TWIGA plots: {bench} at code {code}, tt",
-                           libs="\n".join(blocksim.corner_lines(ngspice_dir)),
-                           stdcells=stdcells, repo=REPO, code_params=code_params(code))
-    body = (AC_BENCH if bench == "ac" else SP_BENCH).format(data=data)
-
-    # blocksim.run rewrites .spiceinit in its folder, so every run gets a folder of its own
-    # to keep two parallel runs from reading a half-copied file
-    run_dir = RUN_DIR / name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / data).unlink(missing_ok=True)
-    blocksim.run(header + body, run_dir, name)
-
-    if bench == "ac":
-        freq, v = read_wrdata(run_dir / data, ["v(vs)", "v(a)", "v(out)"])
-        return dict(freq=freq, gain=available_gain_db(v["v(out)"], v["v(vs)"]),
-                    s11=s11_db(v["v(a)"], v["v(vs)"]))
-    freq, s = read_wrdata(run_dir / data, ["S_1_1", "S_1_2", "S_2_1", "S_2_2"])
-    return dict(freq=freq, mu=rfnet.mu(two_port(s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])))
+def s11_plot(band, rows, source, path):
+    fig, axes = figure(f"S11 at tt ({source})")
+    axes.axvspan(*BAND, color="0.9")
+    band_plot(band, 2, axes)
+    _, top = limits(rows, "s11_top")
+    _, other = limits(rows, "s11_other")
+    axes.hlines(top, *BAND, colors="C0", linestyles="--", linewidth=2, label=f"code 3, at most {top:g} dB")
+    axes.hlines(other, *BAND, colors="k", linestyles="--", linewidth=2, label=f"codes 2 to 0, at most {other:g} dB")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.set_ylim(bottom=axes.get_ylim()[0] - 4)
+    axes.legend(fontsize=6, ncol=4, loc="lower center")
+    save(fig, path)
 
 
-def simulate_all():
-    jobs = [(bench, code) for code in CODES for bench in ("ac", "sp")]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
-    return {job: result for job, result in zip(jobs, results)}
+def nf_plot(model, rows, source, path):
+    fig, axes = figure(f"NF at code 3 ({source})")
+    axes.axvspan(*BAND, color="0.9")
+    for index, corner in enumerate(CORNERS):
+        points = np.array(model[corner]["band"]["model"][3])
+        axes.plot(points[:, 0], points[:, 3], color=f"C{index}", label=corner)
+    _, every = limits(rows, "nf")
+    _, typical = limits(rows, "nf_typ")
+    axes.axhline(every, color="k", linestyle="--", linewidth=1, label=f"at most {every:g} dB")
+    axes.axhline(typical, color="C0", linestyle=":", linewidth=1, label=f"at tt, at most {typical:g} dB (stretch)")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("NF (dB)")
+    axes.set_ylim(top=axes.get_ylim()[1] + 0.6)
+    axes.legend(fontsize=6, ncol=3, loc="upper center")
+    save(fig, path)
 
 
-# plots
-
-def draw(results, out_dir):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    def figure(title):
-        fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-        ax.set_title(f"{title} ({CAPTION})", fontsize=10)
-        ax.grid(True, alpha=0.3)
-        return fig, ax
-
-    def save(fig, ax, name, **legend):
-        ax.legend(fontsize=8, **legend)
-        fig.tight_layout()
-        fig.savefig(out_dir / name)
-        plt.close(fig)
-
-    # gain
-    fig, ax = figure("Gain from the available source voltage")
-    ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", label="band")
-    for code in CODES:
-        ac = results["ac", code]
-        ax.plot(ac["freq"] / 1e9, ac["gain"], label=f"code {code}")
-    ax.set_xlim(1, 14)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("gain (dB)")
-    save(fig, ax, "gain.png")
-
-    # S11
-    fig, ax = figure("S11")
-    for code in CODES:
-        ac = results["ac", code]
-        shown = (ac["freq"] >= 5e9) & (ac["freq"] <= 9e9)
-        ax.plot(ac["freq"][shown] / 1e9, ac["s11"][shown], label=f"code {code}")
-    ax.hlines(S11_TOP_LIMIT, *np.divide(BAND, 1e9), colors="C0", linestyles="--", linewidth=2,
-              label=f"limit at code 3 ({S11_TOP_LIMIT:g} dB)")
-    ax.hlines(S11_LOW_LIMIT, *np.divide(BAND, 1e9), colors="k", linestyles="--", linewidth=2,
-              label=f"limit at codes 2 to 0 ({S11_LOW_LIMIT:g} dB)")
-    ax.set_xlim(5, 9)
-    ax.set_ylim(-20, 0)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("S11 (dB)")
-    save(fig, ax, "s11.png", loc="lower center", ncol=3)
-
-    # mu
-    fig, ax = figure("Stability factor mu")
-    for code in CODES:
-        sp = results["sp", code]
-        ax.semilogx(sp["freq"] / 1e9, sp["mu"], label=f"code {code}")
-    ax.axhline(1.0, color="k", linewidth=1, label="mu = 1")
-    ax.set_xlim(0.05, 30)
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("mu")
-    save(fig, ax, "mu.png")
+def detector_plot(records, source, path):
+    fig, (levels, steps) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    fig.suptitle(f"Detector at each strobe ({source})", fontsize=9)
+    strobes = np.arange(1, len(STROBES) + 1)
+    for index, corner in enumerate(CORNERS):
+        record = records[corner]
+        levels.plot(strobes, record["det"], "o-", color=f"C{index}", markersize=3, label=corner)
+        judged = record["steering_steps"] + record["bank_steps"]
+        steps.plot(strobes, judged, "o", color=f"C{index}", markersize=4, label=f"{corner} step")
+        steps.plot(strobes, record["hlo_above"], "--", color=f"C{index}", linewidth=1)
+    levels.set_ylabel("DET (V)")
+    steps.set_ylabel("judged step, HLO dashed (mV)")
+    steps.set_yscale("log")
+    steps.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    steps.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    steps.set_yticks([2, 5, 10, 20, 50])
+    for axes in (levels, steps):
+        axes.set_xticks(strobes, STROBES, rotation=60, fontsize=7)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=6)
+    save(fig, path)
 
 
-def at(freq, values, target):
-    return float(np.interp(target, freq, values))
+def draw(model, records, rows, out, model_source, testmode_source):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    gain_plot(model["tt"]["band"], rows, model_source, out / "gain.png")
+    s11_plot(model["tt"]["band"], rows, model_source, out / "s11.png")
+    nf_plot(model, rows, model_source, out / "nf.png")
+    detector_plot(records, testmode_source, out / "detector.png")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=REPO / "doc", help="folder for the PNG files")
+    parser.add_argument("--model", type=Path, default=ROOT / "runs" / "model")
+    parser.add_argument("--testmode", type=Path, default=ROOT / "runs" / "testmode" / "extracted")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
-
     try:
-        results = simulate_all()
-    except (blocksim.SimulationError, DataError) as error:
+        rows, _ = datasheet.rows_of("twiga", ROOT / "signoff" / "twiga.toml")
+        model = datasheet.read_model(args.model)
+        records = datasheet.read_testmode_records(args.testmode)
+    except DatasheetError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-
-    args.out.mkdir(parents=True, exist_ok=True)
-    draw(results, args.out)
-
-    print("code  gain at 7 GHz (dB)  S11 at 7 GHz (dB)  mu at 7 GHz  least mu")
-    for code in CODES:
-        ac, sp = results["ac", code], results["sp", code]
-        print(f"{code:4d}  {at(ac['freq'], ac['gain'], 7e9):18.2f}  "
-              f"{at(ac['freq'], ac['s11'], 7e9):17.2f}  {at(sp['freq'], sp['mu'], 7e9):11.3f}  "
-              f"{sp['mu'].min():8.3f}")
+    draw(model, records, rows, args.out, f"model, {datasheet.show(args.model)}",
+         f"extracted core, {datasheet.show(args.testmode)}")
+    print(f"plots: wrote gain.png, s11.png, nf.png and detector.png in {datasheet.show(args.out)}")
     return 0
 
 

@@ -1,0 +1,3 @@
+* The cells of bench mc
+.subckt twiga_core G OUT VCAS GL2 GL1 GL0 GD2 GD1 GD0 B2 B1 B0 VDD VSS
+.ends twiga_core
