@@ -70,7 +70,7 @@ The Netlist column says what each figure was simulated on. The extracted core is
 twiga_core (`layout/twiga_core.py`) extracted by signoff, with every other block as its schematic. The
 schematic core is the hand-written netlist, and model figures come from the Python model. Each
 value is the worst at its corner. signoff's status reads "on the schematic" wherever a bench holds a
-block with no layout, which in twiga.toml is every block but the core. A `signoff sim` holds every row at each corner that it names, so a row meant for tt alone can read missed at another corner there; a `signoff run` judges each row at its own corners only.
+block with no layout, which in twiga.toml is every block but the core. This copy comes from a `signoff sim` rather than a whole `signoff run`, so it is a draft. A `signoff sim` holds every row at each corner that it names, so a row meant for tt alone can read missed at another corner there; a `signoff run` judges each row at its own corners only.
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -104,8 +104,8 @@ block with no layout, which in twiga.toml is every block but the core. A `signof
 
 Runs:
 
-1. `signoff sim signoff/twiga.toml` of 2026-12-24 11:01 UTC in build/signoff/twiga, made while the checkout was at 110a3ae (a sim keeps no record of its inputs).
-2. `signoff sim signoff/twiga_core.toml` of 2026-12-24 11:05 UTC in build/signoff/twiga_core, made while the checkout was at 110a3ae (a sim keeps no record of its inputs).
+1. `signoff sim signoff/twiga.toml` of 2026-12-24 11:01 UTC in build/signoff/twiga, made while the checkout was at bdab9e4 (a sim keeps no record of its inputs).
+2. `signoff sim signoff/twiga_core.toml` of 2026-12-24 11:05 UTC in build/signoff/twiga_core, made while the checkout was at bdab9e4 (a sim keeps no record of its inputs).
 
 Rows that are not met or were not run, with the reasons from `signoff/pending`:
 
@@ -129,7 +129,7 @@ Rows that are not met or were not run, with the reasons from `signoff/pending`:
 ## Model per setting
 
 Gain, NF and S11 at 7 GHz and the input 1 dB compression point of each setting, from the Python
-model (`make model`, records in `tests/cases/datasheet/model/`). The records are not committed yet, and the first line of the tt band record reads "made-up sample in the format of make model's band record, tt, for tests/test_datasheet.py".
+model (`make model`, records in `tests/cases/datasheet/model/`). The records are all recorded in commit bdab9e4 of 2026-12-24, and the first line of the tt band record reads "made-up sample in the format of make model's band record, tt, for tests/test_datasheet.py".
 
 | Corner | Code | Gain (dB) | NF (dB) | S11 (dB) | Input P1dB (dBm) |
 |---|---|---|---|---|---|
@@ -185,15 +185,15 @@ The plots are drawn by `make plots` (`twiga/plots.py`) from the records above, w
 
 ![Gain from the source's available voltage against frequency, per setting, at tt](gain.png)
 
-Gain from the source's available voltage against frequency, per setting, at tt. Python model lines and transistor points from `tests/cases/datasheet/model/tt_band.csv` (not committed). The dashed lines are the specification's limits at 7 GHz.
+Gain from the source's available voltage against frequency, per setting, at tt. Python model lines and transistor points from `tests/cases/datasheet/model/tt_band.csv` (recorded in commit bdab9e4 of 2026-12-24). The dashed lines are the specification's limits at 7 GHz.
 
 ![S11 against frequency, per setting, at tt](s11.png)
 
-S11 against frequency, per setting, at tt. Python model lines and transistor points from `tests/cases/datasheet/model/tt_band.csv` (not committed). The dashed lines are the specification's limits over the band.
+S11 against frequency, per setting, at tt. Python model lines and transistor points from `tests/cases/datasheet/model/tt_band.csv` (recorded in commit bdab9e4 of 2026-12-24). The dashed lines are the specification's limits over the band.
 
 ![NF against frequency at the top setting, per corner](nf.png)
 
-NF against frequency at the top setting, per corner. Python model, from `tests/cases/datasheet/model/<corner>_band.csv` (not committed yet).
+NF against frequency at the top setting, per corner. Python model, from `tests/cases/datasheet/model/<corner>_band.csv` (all recorded in commit bdab9e4 of 2026-12-24).
 
 ![Detector levels at each strobe of the test, per corner](detector.png)
 
