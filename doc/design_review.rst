@@ -176,8 +176,11 @@ rf, noise and stab benches at crossings of the ranges, and the comparator alone 
    * - C5
      - low
      - ``twiga/rfnet.py`` writes its own S, Y and Z conversions and mu.
-     - Not done in this round. The reductions move to scikit-rf together with the model.
-     - listed in ``signoff/pending`` under ``model-reductions``
+     - The S, Y and Z conversions call scikit-rf (``y2s``, ``s2y``, ``z2s``, ``s2z``), and Rollett's K
+       comes from scikit-rf too. mu stays our own, because the installed scikit-rf has no mu. The
+       nodal solver stays, since scikit-rf has none.
+     - known-answer tests in ``tests/test_rfnet.py``, one for each reduction, including the 1 dB
+       point of a known cubic and of a hard limiter
    * - C6
      - medium
      - The core cell mixed the drawn devices with the gate drivers and 3.5 pF of decoupling.
@@ -228,6 +231,14 @@ Review of the revised plan
        extraction writes every finger as a device and the comparators grew a preamplifier each.
      - CI time printed by ``.ci/run``; the budget miss and its three attempts are listed in
        ``signoff/pending`` under ``testmode-time`` and recorded in ``runs/testmode/time/``
+   * - D5
+     - high
+     - The model agreed with the transistors only through a trim fitted to a transistor run at the top
+       code, so its comparison with the transistors was circular.
+     - ``twiga/model.py`` carries no trim. It simulates a lone M1 finger, the cascode fingers, the
+       extracted core's junctions and the passives at the corner's node voltages, and sums the wiring
+       capacitance per net from the extracted netlist. The trim stays inside ``make size``.
+     - model bench, row ``model_gain`` at every corner; the fault ``rd_length_from_width``
 
 Cases from the third reading
 ----------------------------
@@ -307,3 +318,49 @@ testmode at the four corners, detmc over 50 seeds and at the crossings, and the 
        shrinks the code-1 step to 4.4 mV at ss_hot, above the 3.1 mV threshold, so it escapes, and
        the table says so.
      - ``runs/testmode/coverage.md``
+
+Cases from the fourth reading
+-----------------------------
+
+The model, the sequencer's own benches and the flow were read against concrete cases once they ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - The first model was 1.0 dB low at tt with no trim. It put 28 fF more on X at 7 GHz than the
+       transistor run, because its lone fingers used the kit's pre-layout overlap, which the extracted
+       devices do not.
+     - The model reads ``pre_layout`` from the extracted core and gives it to every lone device and
+       junction probe. The error is now 0.19 to 0.20 dB at the four corners.
+     - row ``model_gain`` at every corner (``runs/model/attempts.md``)
+   * - 12
+     - RD drawn with its width as its length is a slip that moves the transistors' gain. A model that
+       read RD from the netlist would follow it and never disagree.
+     - The model takes RD, CF and the bank from the design's parameters and the rest from the
+       netlist, so a device drawn from the wrong parameter shows as a disagreement (0.81 to 1.08 dB).
+     - the fault ``rd_length_from_width``, which must fail ``model_gain``
+   * - 13
+     - A sequencer that latched the last failing code would still pass every healthy die and every
+       single stuck line, because those fail at one code only.
+     - The logic bench includes a dead detector, which fails codes 0 to 3 and every bank unit, and it
+       checks FAIL_CODE in every case.
+     - the fault ``last_failing_code``, which must fail ``logic_bench``
+   * - 14
+     - ``sta::worst_slack_cmd`` returns seconds, so the first flow script printed 0.0000 ns at both
+       corners, which reads as met with no margin.
+     - The slack is formatted with ``sta::format_time``, and the reader needs exactly one setup and one
+       hold line per corner.
+     - row ``flow_slack_slow`` and ``flow_slack_fast``; ``tests/test_logic.py``
+   * - 15
+     - The kit's DRC deck flags 15 die-wide density and coverage rules on the routed sequencer alone,
+       with or without the flow's fill.
+     - These rules are judged on the assembled chip with its fill. ``violations`` counts the detailed
+       router's errors, the antenna nets and pins and every other rule of the deck, and the run prints
+       the density items as a note.
+     - row ``flow_violations``; the note in the flow's output

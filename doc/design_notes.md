@@ -320,3 +320,41 @@ when the strobe comes (`runs/testmode/time/settle_ss_hot.txt`). At ss_hot the ze
 still falling by about 0.013 mV/ns, so zero_drift_mv reads -0.81 mV. Cutting the zero phase from 16 to
 8 cycles would save about 5 % of the run. A run now takes 21.8 minutes at ss_hot on one thread,
 against the 15-minute budget.
+
+## The model without its trim was 1.0 dB low
+
+The first model bench simulated a lone M1 finger and lone cascode fingers at the kit's default
+`pre_layout=1`. At tt it gave 12.21 dB of top-setting gain against 13.22 dB from the rf deck. With G
+driven, RD ideal and the gate lines ideal, the model and the transistors agreed to 0.03 % at 1 MHz, so
+gm, gds and the bias were right. At 7 GHz the model put 248 fF on X, against 220 fF in the transistor
+run. The extracted devices carry `pre_layout=0`, and for those the kit shortens the overlap and charge
+lengths because the extraction supplies the contact wiring. The model now reads `pre_layout` from the
+extracted core and gives it to every lone device and junction probe, and the error is 0.19 to 0.20 dB at
+the four corners (`runs/model/attempts.md`).
+
+Two smaller traps came up on the way. A junction probe with zero area makes the kit compute its own
+junctions, so the probes use 1e-40 instead. One row-end dummy carries 48.5 fF of the 84.5 fF of junction
+capacitance on X (44.8 um^2 and 338 um of source in the extraction), so the model sums junctions device
+by device from the netlist rather than per finger.
+
+## The flow printed zero slack
+
+`sta::worst_slack_cmd` returns seconds, so the first timing script printed 0.0000 ns at both corners,
+which read as met with no margin. It now formats the slack with `sta::format_time`, and the reader
+needs exactly one setup and one hold line for each corner. With the 5 % derate the routed twiga_ctrl
+has 0.33 ns at the slow corner and 0.08 ns at the fast one, both from hold (`runs/logic/tt.txt`).
+
+## Density rules on the routed sequencer
+
+The kit's DRC deck flags 15 die-wide density and coverage rules on the routed twiga_ctrl alone (the
+metal and active fill densities, and the TopMetal coverage). With the flow's fill on, 13 remained. These
+rules apply to the assembled chip with its fill, so `violations` counts the detailed router's errors,
+the antenna nets and pins and every other rule of the deck, and the run prints the density items as a
+note.
+
+## What a signoff run records
+
+`values.csv` of a signoff run says "schematic" for every row of `signoff/twiga.toml`, even where the core
+was extracted, because every other block is a schematic. The datasheet reads each run folder's
+`cells.spice` instead, which marks an extracted core. `report.json` holds no commit or date, so the
+datasheet takes the run's time from the file and checks its input hashes against the tree.
