@@ -19,7 +19,8 @@ def cases(tmp_path):
 
 
 def build(cases):
-    return datasheet.build(cases / "run", cases / "model", cases / "testmode", cases / "coverage" / "coverage.md")
+    return datasheet.build(cases / "run", cases / "model", cases / "testmode", cases / "coverage" / "coverage.md",
+                           pending_path=cases / "pending")
 
 
 # whole page from the samples
