@@ -70,85 +70,66 @@ The Netlist column says what each figure was simulated on. The extracted core is
 twiga_core (`layout/twiga_core.py`) extracted by signoff, with every other block as its schematic. The
 schematic core is the hand-written netlist, and model figures come from the Python model. Each
 value is the worst at its corner. signoff's status reads "on the schematic" wherever a bench holds a
-block with no layout, which in twiga.toml is every block but the core. This copy comes from a `signoff sim` rather than a whole `signoff run`, so it is a draft. A `signoff sim` holds every row at each corner that it names, so a row meant for tt alone can read missed at another corner there; a `signoff run` judges each row at its own corners only.
+block with no layout, which in twiga.toml is every block but the core.
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Voltage gain at 7 GHz, top setting, typical (dB) | at least 13 at tt | 13.22 | 12.33 |  |  | extracted core | 1 | missed on the schematic |
-| Voltage gain at 7 GHz, top setting (dB) | at least 10 | 13.22 | 12.33 |  |  | extracted core | 1 | met on the schematic |
-| NF at 7 GHz, top setting, from .noise (dB) | at most 5 | 3.46 | 4.18 |  |  | extracted core | 1 | met on the schematic |
-| NF at 7 GHz, top setting, typical (stretch) (dB) | at most 3.5 at tt | 3.46 | 4.18 |  |  | extracted core | 1 | missed on the schematic (stretch) |
-| S11 from 6.75 to 7.25 GHz, top setting (dB) | at most -8 | -13.57 | -12.55 |  |  | extracted core | 1 | met on the schematic |
-| S11 from 6.75 to 7.25 GHz, the three other settings (dB) | at most -6 | -10.36 | -10.11 |  |  | extracted core | 1 | met on the schematic |
-| Smallest gain step between adjacent settings (dB) | at least 2.25 | 2.99 | 2.95 |  |  | extracted core | 1 | met on the schematic |
-| Largest gain step between adjacent settings (dB) | at most 3.75 | 3.18 | 3.12 |  |  | extracted core | 1 | met on the schematic |
-| Smallest detector difference between adjacent settings, -25 dBm tone (mV) | at least 5 |  |  |  |  |  |  | not in this signoff sim |
-| Test sequencer passes (1) on the whole circuit | at least 1 |  |  |  |  |  |  | not in this signoff sim |
-| Share of mismatch samples meeting gain_top and nf at ss_hot | at least 0.95 at ss_hot |  |  |  |  |  |  | not in this signoff sim |
-| Supply current with TEST low (mA) | at most 5.5 at tt | 2.37 | 2.31 |  |  | extracted core | 1 | met on the schematic |
-| Least stability factor mu, 0.05 to 30 GHz, every setting | at least 1 | 1.06 | 1.05 |  |  | extracted core | 1 | met on the schematic |
-| Bias start-up time after the supply ramp (us) | at most 5 | 0.00 | 0.00 |  |  | extracted core | 1 | met on the schematic |
-| Core current at the end of the start-up run (mA) | at least 0.5 | 2.03 | 2.03 |  |  | extracted core | 1 | met on the schematic |
-| Model against transistors, top-setting gain at 7 GHz (dB) | at most 0.5 |  |  |  |  |  |  | not in this signoff sim |
-| Input 1 dB compression, lowest setting, from the model (stretch) (dBm) | at least -15 |  |  |  |  |  |  | not in this signoff sim |
-| Self-checking sequencer bench, failures | at most 0 at tt |  |  |  |  |  |  | not in this signoff sim |
-| Icarus reset test, unknown outputs | at most 0 at tt |  |  |  |  |  |  | not in this signoff sim |
-| Routed sequencer, DRC and routing violations | at most 0 at tt |  |  |  |  |  |  | not in this signoff sim |
-| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 at tt |  |  |  |  |  |  | not in this signoff sim |
-| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt |  |  |  |  |  |  | not in this signoff sim |
-| Test sequencer fails (0) with steering line S0 stuck high | at most 0 at ss_hot |  |  |  |  |  |  | not in this signoff sim |
-| Test sequencer fails (0) with bank line B0 stuck low | at most 0 at ss_hot |  |  |  |  |  |  | not in this signoff sim |
-| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  |  |  |  |  |  | not in this signoff sim |
-| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.8 at ss_hot |  |  |  |  |  |  | not in this signoff sim |
+| Voltage gain at 7 GHz, top setting, typical (dB) | at least 13 at tt | 13.22 |  |  |  | extracted core | 1 | met on the schematic |
+| Voltage gain at 7 GHz, top setting (dB) | at least 10 | 13.22 | 12.33 | 11.57 | 13.59 | extracted core | 1 | met on the schematic |
+| NF at 7 GHz, top setting, from .noise (dB) | at most 5 | 3.46 | 4.18 | 3.66 | 3.03 | extracted core | 1 | met on the schematic |
+| NF at 7 GHz, top setting, typical (stretch) (dB) | at most 3.5 at tt | 3.46 |  |  |  | extracted core | 1 | met on the schematic (stretch) |
+| S11 from 6.75 to 7.25 GHz, top setting (dB) | at most -8 | -13.57 | -12.55 | -12.27 | -13.42 | extracted core | 1 | met on the schematic |
+| S11 from 6.75 to 7.25 GHz, the three other settings (dB) | at most -6 | -10.36 | -10.11 | -9.96 | -10.65 | extracted core | 1 | met on the schematic |
+| Smallest gain step between adjacent settings (dB) | at least 2.25 | 2.99 | 2.95 | 2.67 | 2.97 | extracted core | 1 | met on the schematic |
+| Largest gain step between adjacent settings (dB) | at most 3.75 | 3.18 | 3.12 | 3.18 | 3.14 | extracted core | 1 | met on the schematic |
+| Smallest detector difference between adjacent settings, -25 dBm tone (mV) | at least 5 | 16.47 | 11.96 | 17.47 | 19.83 | extracted core | 1 | met on the schematic |
+| Test sequencer passes (1) on the whole circuit | at least 1 | 1 | 1 | 1 | 1 | extracted core | 1 | met on the schematic |
+| Share of mismatch samples meeting gain_top and nf at ss_hot | at least 0.95 at ss_hot |  | 1 |  |  | extracted core | 1 | met on the schematic |
+| Supply current with TEST low (mA) | at most 5.5 at tt | 2.37 |  |  |  | extracted core | 1 | met on the schematic |
+| Least stability factor mu, 0.05 to 30 GHz, every setting | at least 1 | 1.06 | 1.05 | 1.13 | 1.13 | extracted core | 1 | met on the schematic |
+| Bias start-up time after the supply ramp (us) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | extracted core | 1 | met on the schematic |
+| Core current at the end of the start-up run (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 | extracted core | 1 | met on the schematic |
+| Model against transistors, top-setting gain at 7 GHz (dB) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 | model | 1 | met on the schematic |
+| Input 1 dB compression, lowest setting, from the model (stretch) (dBm) | at least -15 | -8.56 | -8.58 | -10.14 | -9.65 | model | 1 | met on the schematic (stretch) |
+| Self-checking sequencer bench, failures | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
+| Icarus reset test, unknown outputs | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
+| Routed sequencer, DRC and routing violations | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
+| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 at tt | 0.33 |  |  |  | RTL | 1 | met |
+| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.08 |  |  |  | RTL | 1 | met |
+| Test sequencer fails (0) with steering line S0 stuck high | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
+| Test sequencer fails (0) with bank line B0 stuck low | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
+| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 1.62 |  |  | schematic | 1 | met on the schematic |
+| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.8 at ss_hot |  | 4.07 |  |  | schematic | 1 | met on the schematic |
 | Core voltage gain OUT/G at 7 GHz, top code, RD and mixer load, extracted core (dB) | at least 3 | 5.06 | 4.12 | 3.23 | 5.37 | extracted core | 2 | met |
 
 Runs:
 
-1. `signoff sim signoff/twiga.toml` of 2026-12-24 11:01 UTC in build/signoff/twiga, made while the checkout was at bdab9e4 (a sim keeps no record of its inputs).
-2. `signoff sim signoff/twiga_core.toml` of 2026-12-24 11:05 UTC in build/signoff/twiga_core, made while the checkout was at bdab9e4 (a sim keeps no record of its inputs).
-
-Rows that are not met or were not run, with the reasons from `signoff/pending`:
-
-- Voltage gain at 7 GHz, top setting, typical (gain_top_typ), missed on the schematic: no reason is listed in signoff/pending.
-- NF at 7 GHz, top setting, typical (stretch) (nf_typ), missed on the schematic (stretch): a stretch row, which gates nothing.
-- Smallest detector difference between adjacent settings, -25 dBm tone (det_step), not in this signoff sim: its bench was not part of the signoff sim.
-- Test sequencer passes (1) on the whole circuit (seq_pass), not in this signoff sim: its bench was not part of the signoff sim.
-- Share of mismatch samples meeting gain_top and nf at ss_hot (yield), not in this signoff sim: its bench was not part of the signoff sim.
-- Model against transistors, top-setting gain at 7 GHz (model_gain), not in this signoff sim: the Python model of gain, noise and compression and its command bench are not built yet.
-- Input 1 dB compression, lowest setting, from the model (stretch) (p1db_low), not in this signoff sim: the stretch row p1db_low (input 1 dB compression of the lowest setting at 7 GHz, from the model) prints as not measured until the model bench exists.
-- Self-checking sequencer bench, failures (logic_bench), not in this signoff sim: the self-checking SystemVerilog bench of twiga_ctrl is not written yet.
-- Icarus reset test, unknown outputs (logic_reset), not in this signoff sim: the Icarus reset test of twiga_ctrl is not written yet.
-- Routed sequencer, DRC and routing violations (flow_violations), not in this signoff sim: the OpenROAD flow script for twiga_ctrl is not written yet.
-- Worst setup or hold slack at the slow corner, 5 % derate (flow_slack_slow), not in this signoff sim: the OpenROAD flow script for twiga_ctrl is not written yet.
-- Worst setup or hold slack at the fast corner, 5 % derate (flow_slack_fast), not in this signoff sim: the OpenROAD flow script for twiga_ctrl is not written yet.
-- Test sequencer fails (0) with steering line S0 stuck high (stuck_segment_fails), not in this signoff sim: its bench was not part of the signoff sim.
-- Test sequencer fails (0) with bank line B0 stuck low (stuck_bank_fails), not in this signoff sim: its bench was not part of the signoff sim.
-- Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) (detmc_thr_above_zero), not in this signoff sim: its bench was not part of the signoff sim.
-- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), not in this signoff sim: its bench was not part of the signoff sim.
+1. `signoff run signoff/twiga.toml` of 2026-12-24 14:41 UTC on commit 4009a1b, verdict PASS, in /tmp/twiga-ci/build/signoff/twiga.
+2. `signoff run signoff/twiga_core.toml` of 2026-12-24 14:41 UTC on commit 4009a1b, verdict PASS, in /tmp/twiga-ci/build/signoff/twiga_core.
 
 ## Model per setting
 
 Gain, NF and S11 at 7 GHz and the input 1 dB compression point of each setting, from the Python
-model (`make model`, records in `tests/cases/datasheet/model/`). The records are all recorded in commit bdab9e4 of 2026-12-24, and the first line of the tt band record reads "made-up sample in the format of make model's band record, tt, for tests/test_datasheet.py".
+model (`make model`, records in `runs/model/`). The records are all recorded in commit 77821b9 of 2026-12-24, and the first line of the tt band record reads "generated by python3 -m twiga.model at tt (model bench)".
 
 | Corner | Code | Gain (dB) | NF (dB) | S11 (dB) | Input P1dB (dBm) |
 |---|---|---|---|---|---|
-| tt | 3 | 13.00 | 3.50 | -13.00 | -20.0 |
-| tt | 2 | 10.00 | 3.80 | -12.00 | -17.5 |
-| tt | 1 | 7.00 | 4.10 | -11.00 | -15.0 |
-| tt | 0 | 4.00 | 4.40 | -10.00 | -12.5 |
-| ss_hot | 3 | 12.00 | 4.20 | -12.00 | -20.0 |
-| ss_hot | 2 | 9.00 | 4.50 | -11.00 | -17.5 |
-| ss_hot | 1 | 6.00 | 4.80 | -10.00 | -15.0 |
-| ss_hot | 0 | 3.00 | 5.10 | -9.00 | -12.5 |
-| ss_cold | 3 | 11.50 | 3.70 | -12.50 | -20.0 |
-| ss_cold | 2 | 8.50 | 4.00 | -11.50 | -17.5 |
-| ss_cold | 1 | 5.50 | 4.30 | -10.50 | -15.0 |
-| ss_cold | 0 | 2.50 | 4.60 | -9.50 | -12.5 |
-| ff_cold | 3 | 13.50 | 3.00 | -13.50 | -20.0 |
-| ff_cold | 2 | 10.50 | 3.30 | -12.50 | -17.5 |
-| ff_cold | 1 | 7.50 | 3.60 | -11.50 | -15.0 |
-| ff_cold | 0 | 4.50 | 3.90 | -10.50 | -12.5 |
+| tt | 3 | 13.42 | 3.20 | -14.10 | -10.3 |
+| tt | 2 | 10.02 | 4.26 | -12.60 | -9.4 |
+| tt | 1 | 6.67 | 5.67 | -11.48 | -9.3 |
+| tt | 0 | 3.56 | 7.06 | -11.40 | -8.6 |
+| ss_hot | 3 | 12.53 | 3.94 | -13.32 | -14.2 |
+| ss_hot | 2 | 9.10 | 5.23 | -12.01 | -9.4 |
+| ss_hot | 1 | 5.75 | 6.84 | -11.01 | -9.4 |
+| ss_hot | 0 | 2.67 | 8.40 | -11.07 | -8.6 |
+| ss_cold | 3 | 11.76 | 3.42 | -12.85 | -10.8 |
+| ss_cold | 2 | 8.38 | 4.61 | -11.86 | -10.6 |
+| ss_cold | 1 | 5.12 | 6.09 | -10.95 | -10.5 |
+| ss_cold | 0 | 2.34 | 7.35 | -10.92 | -10.1 |
+| ff_cold | 3 | 13.79 | 2.75 | -14.12 | -10.7 |
+| ff_cold | 2 | 10.45 | 3.67 | -12.67 | -10.4 |
+| ff_cold | 1 | 7.12 | 4.95 | -11.59 | -10.3 |
+| ff_cold | 0 | 4.04 | 6.21 | -11.59 | -9.7 |
 
 ## Test mode on the extracted core
 
@@ -185,15 +166,15 @@ The plots are drawn by `make plots` (`twiga/plots.py`) from the records above, w
 
 ![Gain from the source's available voltage against frequency, per setting, at tt](gain.png)
 
-Gain from the source's available voltage against frequency, per setting, at tt. Python model lines and transistor points from `tests/cases/datasheet/model/tt_band.csv` (recorded in commit bdab9e4 of 2026-12-24). The dashed lines are the specification's limits at 7 GHz.
+Gain from the source's available voltage against frequency, per setting, at tt. Python model lines and transistor points from `runs/model/tt_band.csv` (recorded in commit 77821b9 of 2026-12-24). The dashed lines are the specification's limits at 7 GHz.
 
 ![S11 against frequency, per setting, at tt](s11.png)
 
-S11 against frequency, per setting, at tt. Python model lines and transistor points from `tests/cases/datasheet/model/tt_band.csv` (recorded in commit bdab9e4 of 2026-12-24). The dashed lines are the specification's limits over the band.
+S11 against frequency, per setting, at tt. Python model lines and transistor points from `runs/model/tt_band.csv` (recorded in commit 77821b9 of 2026-12-24). The dashed lines are the specification's limits over the band.
 
 ![NF against frequency at the top setting, per corner](nf.png)
 
-NF against frequency at the top setting, per corner. Python model, from `tests/cases/datasheet/model/<corner>_band.csv` (all recorded in commit bdab9e4 of 2026-12-24).
+NF against frequency at the top setting, per corner. Python model, from `runs/model/<corner>_band.csv` (all recorded in commit 77821b9 of 2026-12-24).
 
 ![Detector levels at each strobe of the test, per corner](detector.png)
 
