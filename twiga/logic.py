@@ -67,13 +67,18 @@ def figure(text, name):
     return int(found[0])
 
 
-def read_bench(text, checks=BENCH_CHECKS):
-    """Failures of the self-checking bench; the count must match its FAIL lines and every check must have run."""
+def finished(text, checks, what):
+    """A run that reached $finish after exactly its own number of checks."""
     if "$finish called" not in text:
-        raise LogicError("the bench did not reach $finish")
+        raise LogicError(f"{what} did not reach $finish")
     ran = figure(text, "checks")
     if ran != checks:
-        raise LogicError(f"the bench ran {ran} checks, expected {checks}")
+        raise LogicError(f"{what} ran {ran} checks, expected {checks}")
+
+
+def read_bench(text, checks=BENCH_CHECKS):
+    """Failures of the self-checking bench; the count must match its FAIL lines and every check must have run."""
+    finished(text, checks, "the bench")
     failures = figure(text, "failures")
     listed = len(re.findall(r"^FAIL ", text, re.MULTILINE))
     if listed != failures:
@@ -83,11 +88,7 @@ def read_bench(text, checks=BENCH_CHECKS):
 
 def read_reset(text, checks=RESET_CHECKS):
     """Unknown output bits of the reset test; at least one UNKNOWN line for each one counted."""
-    if "$finish called" not in text:
-        raise LogicError("the reset test did not reach $finish")
-    ran = figure(text, "checks")
-    if ran != checks:
-        raise LogicError(f"the reset test ran {ran} checks, expected {checks}")
+    finished(text, checks, "the reset test")
     unknown = figure(text, "unknown_outputs")
     listed = len(re.findall(r"^UNKNOWN ", text, re.MULTILINE))
     if (unknown == 0) != (listed == 0) or listed < unknown:

@@ -33,7 +33,8 @@ The figures below come from `signoff sim signoff/twiga.toml BENCH --corner C` ru
 this commit, with twiga_core as its extracted layout and every other block as its schematic (hand-written
 netlists with junction areas). The runs are recorded under `runs/testmode/extracted/`,
 `runs/testmode/coverage_*` (ss_hot and the two stuck lines) and `runs/detmc/`; the short benches were run with `signoff sim signoff/twiga.toml rf noise stab startup idd
---corner tt,ss_hot,ss_cold,ff_cold`. The yield row was not run on this commit.
+--corner tt,ss_hot,ss_cold,ff_cold`. The yield row comes from the whole `signoff run` of `.ci/run` on a
+clean clone at commit 4009a1b, which ran its 50 mismatch samples at ss_hot with the extracted core.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -50,6 +51,7 @@ netlists with junction areas). The runs are recorded under `runs/testmode/extrac
 | Start-up time after the supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Core current after start-up (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 |
 | Supply current, TEST low (mA) | at most 5.5 at tt | 2.37 |  |  |  |
+| Share of 50 mismatch samples meeting the gain and NF rows | at least 0.95 at ss_hot | | 1.00 | | |
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
 | Test fails with B0 stuck low (project row) | 0 | | 0 | | |
 | Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 1.62 | | |
