@@ -3,8 +3,13 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+VENV := build/venv
 PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# every target, and the benches that signoff starts, run the Python of the virtual environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+SETUP := $(VENV)/installed
 CONFIG := signoff/twiga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -27,13 +32,23 @@ CORE_GDS := build/gds/twiga_core.gds
 PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
-.PHONY: all luts size params layout rules layout-png bench mc testmode coverage crossings model plots datasheet logic check test signoff clean
+
+.PHONY: all setup luts size params layout rules layout-png bench mc testmode coverage crossings model plots datasheet logic check test signoff clean
 
 all: params
 
+# the virtual environment with the packages of requirements.txt
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 luts: $(LUTS)
 
-$(LUTS): twiga/luts.py
+$(LUTS): twiga/luts.py | $(SETUP)
 	$(PYTHON) -m twiga.luts --output $@
 
 # the sized parameters, built apart so that signoff can compare them with the committed file
@@ -42,7 +57,7 @@ params: $(BUILT_PARAMS)
 $(BUILT_PARAMS): $(LUTS) twiga/size.py twiga/size_bias.py twiga/size_det.py twiga/size_cmp.py \
 		twiga/stage.py twiga/rfnet.py twiga/blocksim.py twiga/luts.py twiga/junctions.py spice/twiga.spice spice/twiga_core.spice \
 		spice/twiga_pass.spice spice/twiga_bias.spice spice/twiga_det.spice spice/twiga_cmp.spice \
-		benches/fixtures/pad_esd.spice benches/fixtures/mixer_load.spice
+		benches/fixtures/pad_esd.spice benches/fixtures/mixer_load.spice | $(SETUP)
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m twiga.size --table $(LUTS) --output $@
 
@@ -52,7 +67,7 @@ size: $(BUILT_PARAMS)
 # the drawn core, from the committed sizes; the kit's PCells run inside
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/twiga_core.py layout/devices.py $(PARAMS)
+$(CORE_GDS): layout/twiga_core.py layout/devices.py $(PARAMS) | $(SETUP)
 	$(PYTHON) layout/twiga_core.py --output $@
 
 # LU.b and the wide-line spacing, measured on the built core
@@ -63,19 +78,19 @@ layout-png: $(CORE_GDS)
 	$(PYTHON) layout/plot.py $(CORE_GDS) doc/twiga_core_layout.png
 
 # one corner of the short benches, recorded under runs/; pipefail keeps a failed run failing through tee
-bench:
+bench: $(CORE_GDS)
 	@mkdir -p runs/bench/$(run_tag)
 	$(SIGNOFF) sim $(CONFIG) rf noise stab startup --corner $(bench_corner) $(at_args) \
 		--out build/bench/$(run_tag) | tee runs/bench/$(run_tag)/summary.txt
 
-mc:
+mc: $(CORE_GDS)
 	@mkdir -p runs/mc
 	$(SIGNOFF) sim $(CONFIG) mc --corner ss_hot --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD)) \
 		--out build/mc | tee runs/mc/ss_hot$(if $(VDD),_$(VDD)V)_$(SAMPLES).txt
 
 # TESTMODE=testmode_stuck runs the same sequence with steering line S0 stuck high, and
 # TESTMODE=testmode_bank with bank line B0 stuck low
-testmode:
+testmode: $(CORE_GDS)
 	@mkdir -p runs/testmode
 	$(SIGNOFF) sim $(CONFIG) $(TESTMODE) --corner $(bench_corner) $(at_args) \
 		--out build/testmode/$(TESTMODE)_$(run_tag) | tee runs/testmode/$(TESTMODE)_$(run_tag).txt
@@ -106,7 +121,7 @@ model: $(CORE_GDS)
 		| tee runs/model/summary.txt
 
 # drawn from the model's records (runs/model) and the extracted-core testmode runs, with no simulation
-plots:
+plots: | $(SETUP)
 	$(PYTHON) -m twiga.plots --model $(MODEL_RUNS) --out doc
 
 # from the last whole signoff run (signoff run leaves SIGNOFF_RUN/twiga/spec and twiga_core/spec)
@@ -114,10 +129,10 @@ datasheet: plots
 	$(PYTHON) -m twiga.datasheet --run $(SIGNOFF_RUN) --model $(MODEL_RUNS) --out doc/datasheet.md
 
 # the sequencer's own bench, reset test and routed flow (about 1.5 minutes)
-logic:
+logic: | $(SETUP)
 	$(SIGNOFF) sim $(CONFIG) logic reset flow --corner tt --out build/logic
 
-test:
+test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: params layout

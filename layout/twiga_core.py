@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -154,10 +155,14 @@ def kit_devices(p, gds):
     if klayout is None:
         raise SystemExit("twiga_core: klayout is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout",
-               TWIGA_DEVICES=device_list(p), TWIGA_DEVICE_GDS=str(gds))
-    result = subprocess.run([klayout, "-zz", "-r", str(REPO / "layout" / "devices.py")], env=env,
-                            capture_output=True, text=True)
+
+    # The PCell library writes a helper file into the temporary folder, and two builds that share
+    # one folder race on it, so each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="twiga_pcell_") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout",
+                   TWIGA_DEVICES=device_list(p), TWIGA_DEVICE_GDS=str(gds), TMPDIR=scratch)
+        result = subprocess.run([klayout, "-zz", "-r", str(REPO / "layout" / "devices.py")], env=env,
+                                capture_output=True, text=True)
     if result.returncode != 0 or not gds.is_file():
         raise SystemExit(f"twiga_core: the kit PCells failed\n{result.stdout}{result.stderr}")
     return {cell.name: cell for cell in gdstk.read_gds(str(gds), unit=1e-6).cells}
