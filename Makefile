@@ -33,7 +33,7 @@ PARAMS := spice/twiga_params.spice
 BUILT_PARAMS := build/size/twiga_params.spice
 
 
-.PHONY: all setup luts size params layout rules layout-png bench mc testmode coverage crossings model plots datasheet logic check test signoff clean
+.PHONY: all setup luts size params layout rules layout-png bench mc testmode residual coverage crossings model plots datasheet logic check test signoff clean
 
 all: params
 
@@ -94,6 +94,21 @@ testmode: $(CORE_GDS)
 	@mkdir -p runs/testmode
 	$(SIGNOFF) sim $(CONFIG) $(TESTMODE) --corner $(bench_corner) $(at_args) \
 		--out build/testmode/$(TESTMODE)_$(run_tag) | tee runs/testmode/$(TESTMODE)_$(run_tag).txt
+
+# the settling residual at every strobe: the testmode runs against runs with every sequencer phase four
+# times longer (benches/testmode_paced.sp), at the four corners; the summaries go to runs/testmode/residual/
+RESIDUAL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+RESIDUAL_JOBS ?= 4
+
+residual: $(CORE_GDS)
+	@mkdir -p runs/testmode/residual
+	rm -rf build/residual
+	$(SIGNOFF) sim $(CONFIG) testmode --corner $(RESIDUAL_CORNERS) -j $(RESIDUAL_JOBS) --out build/residual/normal \
+		| tee runs/testmode/residual/testmode.txt
+	$(SIGNOFF) sim benches/blocks.toml testmode_paced --corner $(RESIDUAL_CORNERS) -j $(RESIDUAL_JOBS) \
+		--out build/residual/paced | tee runs/testmode/residual/testmode_paced.txt
+	$(PYTHON) -m twiga.residual --normal build/residual/normal --paced build/residual/paced \
+		--corners $(RESIDUAL_CORNERS) --out runs/testmode/residual.md
 
 # each block's shortest bench once at the crossings of the ranges that the corners leave out
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs

@@ -30,11 +30,11 @@ Rthlo thlo_s thlo 1k
 Rthhi thhi_s thhi 1k
 Vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 20n 0 20.2n {vdd})
+Vrst rst_s 0 pwl(0 0 10n 0 10.2n {vdd})
 Rrst rst_s rst_n 50
 * TEST stays low through the operating point and rises with the tone already on, so a
 * detector bias that is still charging when the test starts shows in the zero phase.
-Vtest test_s 0 pwl(0 0 40n 0 40.2n {vdd})
+Vtest test_s 0 pwl(0 0 15n 0 15.2n {vdd})
 Rtest test_s test_in 50
 Vgain gain_s 0 0
 Rgain gain_s gain_in 50
@@ -72,17 +72,33 @@ XTEST test test_in vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-shell iverilog -g2012 -o twiga_ctrl.vvp $ROOT/rtl/twiga_ctrl.sv
+* The sequencer's A devices make XSPICE cut trtol from 7 to 1 for the whole circuit, so truncation
+* error set a step of about 8 ps with many rejected points. With trtol back at 7 the 10 ps limit
+* sets the step (runs/testmode/time/xtrtol_ss_hot.txt).
+set xtrtol=7
+
+* a deck may set sequencer_args first, for example to override twiga_ctrl's parameters
+if $?sequencer_args
+else
+  set sequencer_args = ""
+end
+shell iverilog -g2012 $sequencer_args -o twiga_ctrl.vvp $ROOT/rtl/twiga_ctrl.sv
 save v(xdut.det) v(xdut.hlo) v(xdut.hhi) v(strb) v(trk) v(pass) v(done) v(fail1) v(fail0)
 
-* DONE rises at 1661 ns with the default sequencer timing
-tran 10p 1715n 0 10p
+* The transient pauses where DONE rises and then runs 25 ns on, so its length follows the
+* sequencer's waits. A sequence that never ends runs to 4 us and voids the run.
+stop when v(done) > 0.5
+tran 10p 4u 0 10p
+meas tran done_time when v(done)=0.5 rise=1
+let t_end = done_time + 25n
+delete all
+stop when time > $&t_end
+resume
 
 * Strobes 1 to 4 judge the steering of codes 0 to 3, strobes 5 to 7 the removal of bank
 * units 2, 1 and 0, each in alone, with the steering at code 3. Levels are read 1 ns
 * before each edge, because the TRK and STRB edges kick DET, and every measure has a
 * name of its own so that a failed one cannot reuse an earlier value.
-meas tran done_time when v(done)=0.5 rise=1
 let done_ns = done_time*1e9
 let held = vector(8)
 let level = vector(8)
@@ -103,13 +119,13 @@ foreach k 1 2 3 4 5 6 7
   let high[$k] = hhi$k
 end
 
-* zero phase: DET over its last 50 ns, which a bias still charging would move
-let before = hold_at1 - 51n
+* zero phase: DET over its last 30 ns, which a bias still charging would move
+let before = hold_at1 - 31n
 meas tran zero_early find v(xdut.det) at=$&before
 let zero_drift_mv = (held1 - zero_early)*1e3
 
-* results 40 ns after DONE, every line then at code 3
-let after = done_time + 40n
+* results 20 ns after DONE, every line then at code 3
+let after = done_time + 20n
 meas tran pass_v find v(pass) at=$&after
 meas tran fail1_v find v(fail1) at=$&after
 meas tran fail0_v find v(fail0) at=$&after

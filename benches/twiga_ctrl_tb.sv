@@ -8,11 +8,14 @@ module twiga_ctrl_tb;
     localparam real THRESHOLD_LOW_MV  = 4.0;
     localparam real THRESHOLD_HIGH_MV = 120.0;
 
-    // DONE rises on the 163rd clock edge that sees TEST high: 2 synchroniser edges, IDLE, code 0
-    // (16 + 12 + 3) and six more steps of TRACK + wait + 3 edges (8 + 12, 8 + 12, 8 + 24, 3 x (8 + 5)).
-    // The testmode runs agree: the edge at 40 ns is the first to see TEST and DONE rises at 1661 ns
-    // (done_time in runs/testmode/extracted/testmode_tt.txt).
-    localparam int DONE_EDGE = 163;
+    // DONE rises on this edge of those that see TEST high: 2 synchroniser edges and IDLE, then code 0
+    // (zero phase, hold, wait, strobe and sample) and six more steps of track, hold, wait, strobe and sample
+    int done_edge;
+    initial done_edge = 3 + dut.PACE * (dut.START_CYCLES + dut.ZERO_WAIT_CYCLES) + 3
+        + 2 * (dut.PACE * (dut.TRACK_CYCLES + dut.WAIT_CYCLES) + 3)
+        + dut.PACE * (dut.TRACK_CYCLES + dut.TOP_WAIT_CYCLES) + 3
+        + 3 * (dut.PACE * (dut.TRACK_CYCLES + dut.LEVEL_WAIT_CYCLES) + 3);
+
     localparam int STROBES   = 7;
     localparam int TIMEOUT   = 400;
 
@@ -97,7 +100,7 @@ module twiga_ctrl_tb;
 
     task automatic run_case(input string fault, input logic expect_pass, input logic [1:0] expect_code);
         string name;
-        int edges, done_edge, done_rises;
+        int edges, done_edge_seen, done_rises;
         logic done_before;
         name = {corner_names[corner], " ", fault};
 
@@ -106,7 +109,7 @@ module twiga_ctrl_tb;
         strobes = 0;
         test = 1'b1;
         edges = 0;
-        done_edge = -1;
+        done_edge_seen = -1;
         done_rises = 0;
         done_before = done;
         while (edges < TIMEOUT) begin
@@ -115,12 +118,12 @@ module twiga_ctrl_tb;
             #1;
             if (done && !done_before) begin
                 done_rises++;
-                if (done_edge < 0) done_edge = edges;
+                if (done_edge_seen < 0) done_edge_seen = edges;
             end
             done_before = done;
         end
         check(name, "DONE rises", done_rises, 1);
-        check(name, "DONE edge", done_edge, DONE_EDGE);
+        check(name, "DONE edge", done_edge_seen, done_edge);
         check(name, "strobes", strobes, STROBES);
         check(name, "PASS", pass, expect_pass);
         check(name, "FAIL_CODE", fail_code, expect_code);

@@ -7,13 +7,13 @@
 `timescale 1ns/1ps
 
 module twiga_ctrl #(
-    parameter int START_CYCLES    = 16,  // zero phase after TEST rises, detector bias included
-    parameter int TRACK_CYCLES    = 8,   // TRK high before each later hold
-    parameter int WAIT_CYCLES     = 12,  // after the steering moves of codes 1 and 2 (DC step at OUT)
-    parameter int TOP_WAIT_CYCLES = 24,  // after the move to code 3, the largest DC step at OUT
-    parameter int ZERO_WAIT_CYCLES = 12, // after ZERO falls: the preamplifiers leave the overload of the
-                                         // hold's threshold step and DET rises to code 0's level
-    parameter int LEVEL_WAIT_CYCLES = 5  // the bank units leave OUT's DC level alone
+    parameter int START_CYCLES      = 6,  // zero phase after TEST rises: the preamplifier tails start and auto-zero
+    parameter int TRACK_CYCLES      = 3,  // TRK high before each later hold, auto-zero in all but the last
+    parameter int WAIT_CYCLES       = 3,  // after the steering moves of codes 1 and 2 (DC step at OUT)
+    parameter int TOP_WAIT_CYCLES   = 4,  // after the move to code 3, the largest DC step at OUT
+    parameter int ZERO_WAIT_CYCLES  = 4,  // after ZERO falls: the tone reaches the follower gate through CC
+    parameter int LEVEL_WAIT_CYCLES = 2,  // the bank units leave OUT's DC level alone
+    parameter int PACE              = 1   // every phase PACE times longer, for settling checks
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +42,14 @@ module twiga_ctrl #(
         FINISH = 3'd6
     } state_t;
 
-    localparam int CW = 6;  // counts up to 63 cycles
+    function automatic int larger(input int a, input int b);
+        return a > b ? a : b;
+    endfunction
+
+    // the counter holds the longest phase
+    localparam int LONGEST = larger(larger(larger(START_CYCLES, TRACK_CYCLES), larger(WAIT_CYCLES, TOP_WAIT_CYCLES)),
+                                    larger(ZERO_WAIT_CYCLES, LEVEL_WAIT_CYCLES));
+    localparam int CW = $clog2(PACE * LONGEST + 1);
 
     // thermometer code of a gain code: 3 -> 000 (top), 2 -> 001, 1 -> 011, 0 -> 111
     function automatic logic [2:0] therm(input logic [1:0] code);
@@ -111,7 +118,7 @@ module twiga_ctrl #(
             case (state)
                 IDLE: begin  // zero phase, everything at code 0
                     state_n     = TRACK;
-                    cnt_n       = CW'(START_CYCLES - 1);
+                    cnt_n       = CW'(PACE * START_CYCLES - 1);
                     code_n      = 2'd0;
                     bank_n      = 1'b0;
                     failed_n    = 1'b0;
@@ -138,13 +145,13 @@ module twiga_ctrl #(
                 HOLD: begin  // ZERO falls and the step under test is applied
                     state_n = SETTLE;
                     if (bank) begin  // the unit comes out again
-                        cnt_n = CW'(LEVEL_WAIT_CYCLES - 1);
+                        cnt_n = CW'(PACE * LEVEL_WAIT_CYCLES - 1);
                         b_n   = therm(2'd3);
                     end else begin   // steering to this code, bank at the code below
                         case (code)
-                            2'd0:    cnt_n = CW'(ZERO_WAIT_CYCLES - 1);
-                            2'd3:    cnt_n = CW'(TOP_WAIT_CYCLES - 1);
-                            default: cnt_n = CW'(WAIT_CYCLES - 1);
+                            2'd0:    cnt_n = CW'(PACE * ZERO_WAIT_CYCLES - 1);
+                            2'd3:    cnt_n = CW'(PACE * TOP_WAIT_CYCLES - 1);
+                            default: cnt_n = CW'(PACE * WAIT_CYCLES - 1);
                         endcase
                         s_n = therm(code);
                         b_n = therm(below);
@@ -172,7 +179,7 @@ module twiga_ctrl #(
                         done_n  = 1'b1;
                     end else begin
                         state_n = TRACK;
-                        cnt_n   = CW'(TRACK_CYCLES - 1);
+                        cnt_n   = CW'(PACE * TRACK_CYCLES - 1);
                         trk_n   = 1'b1;
                         az_n    = 1'b1;
                         if (bank) begin  // the next unit in alone

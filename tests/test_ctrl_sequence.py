@@ -1,6 +1,5 @@
 """The test sequence of rtl/twiga_ctrl.sv in Icarus: the lines at each strobe, the failing code and the timing."""
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -110,16 +109,11 @@ def test_auto_zero_falls_a_clock_before_each_hold(program):
     assert [hold - zero for hold, zero in zip(holds, zeros)] == [10] * 7
 
 
-def stop_time_ns():
-    """The stop time of the tester's transient, in ns."""
-    text = (ROOT / "benches" / "tester.spice").read_text()
-    match = re.search(r"^tran\s+\S+\s+([0-9.]+)n\b", text, re.MULTILINE)
-    assert match, "benches/tester.spice: no tran line with a stop time in ns"
-    return float(match.group(1))
+SEQUENCE_NS = 800  # from TEST high to DONE
 
 
-def test_done_after_the_last_strobe_and_within_the_run(program):
-    # both benches raise TEST at 40 ns; the tester runs on at least 50 ns past DONE
+def test_done_after_the_last_strobe_and_within_the_sequence_budget(program):
+    # the bench raises TEST at 40 ns
     lines = run(program)
     last, done = times(lines, "strobe")[-1], times(lines, "done")[0]
-    assert last < done <= stop_time_ns() - 50
+    assert last < done <= 40 + SEQUENCE_NS
