@@ -8,7 +8,6 @@ TWIGA detmc: detector and both comparators alone, effective low threshold of one
 * a transient is paused.
 .param amp=0
 .param out_drop=0.13
-.param noisemode=0
 Vamp tone_amp 0 {amp}
 Btone tone 0 v = {vdd-out_drop} + v(tone_amp)*sin(2*pi*7e9*time)
 Rd tone out 190
@@ -26,20 +25,14 @@ Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k
 Rthhi thhi_s thhi 1k
 
-* Lines as twiga_ctrl drives them for code 0 on the 100 MHz clock: TEST rises after the
-* operating point, two clocks of synchronizer, then ZERO, TRK and AZ rise at 40 ns. AZ falls
-* one clock before TRK (110 and 120 ns), ZERO a clock later, and STRB is first high from 250
-* to 260 ns after the twelve-cycle settle, then again every 50 ns. In noise mode every line
-* but STRB starts high. The first strobe comes after the twelve-cycle settle that twiga_ctrl
-* gives code 0: 50 ns after ZERO falls, the preamplifiers are still coming out of the overload
-* that the hold's threshold step puts on them, and their gain was half that of later strobes.
-* The strobe period here and the control section's strobe_period must agree.
-.param on0={noisemode*vdd}
-Vtest test_q 0 pwl(0 {on0} 10.1n {on0} 10.15n {vdd})
-Vzero zero_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 130.1n {vdd} 130.15n 0)
-Vtrk trk_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 120.1n {vdd} 120.15n 0)
-Vaz az_q 0 pwl(0 {on0} 40.1n {on0} 40.15n {vdd} 110.1n {vdd} 110.15n 0)
-Vstrb strb_q 0 pulse(0 {vdd} 250.1n 50p 50p 9.95n 50n)
+* Lines as twiga_ctrl drives them on the 100 MHz clock. The control section sets their times from
+* the sequencer's waits, and the noise analysis sets every line but STRB high.
+Vtest test_q 0 pwl(0 0 1n 0)
+Vzero zero_q 0 pwl(0 0 1n 0)
+Vtrk trk_q 0 pwl(0 0 1n 0)
+Vaz az_q 0 pwl(0 0 1n 0)
+Vstrb1 strb_q strb_m pwl(0 0 1n 0)
+Vstrb2 strb_m 0 pulse(0 {vdd} 1u 50p 50p 9.95n 1u)
 XTEST test test_q vdd 0 sg13g2_buf_1
 XZERO zero zero_q vdd 0 sg13g2_buf_1
 XTRK trk trk_q vdd 0 sg13g2_buf_1
@@ -61,6 +54,51 @@ Xcmphi det hhi strb az chi chin test vbd vdd 0 twiga_cmp
 set num_threads=1
 save v(det) v(hlo) v(clo) v(chi)
 
+* twiga_ctrl's default waits, in 10 ns cycles (tests/test_detmc.py compares them with the RTL)
+let cycle = 10n
+let start_cycles = 6
+let track_cycles = 3
+let zero_wait_cycles = 4
+let wait_cycles = 3
+
+* Line times as the tester sees them: TEST rises at 15 ns, the synchroniser and IDLE take the edges
+* at 20 and 30 ns, and the zero phase starts at 40 ns. The first strobe judges a healthy code-0
+* step against the zero level, the second hold keeps that level, and the search strobes follow the
+* wait of codes 1 and 2 and then come every wait_cycles, so that each comparison of the search
+* starts from an auto-zero that has just recovered from a real comparison.
+let supply = @vdd[dc]
+let edge = 0.1n
+let ramp = 50p
+let t_test = 15n + edge
+let t_on = 4*cycle + edge
+let t_az = t_on + (start_cycles - 1)*cycle
+let t_hold = t_on + start_cycles*cycle
+let t_zero = t_hold + cycle
+let t_healthy = t_zero + zero_wait_cycles*cycle
+let t_track = t_healthy + 2*cycle
+let t_az2 = t_track + (track_cycles - 1)*cycle
+let t_hold2 = t_track + track_cycles*cycle
+let t_search = t_hold2 + (wait_cycles + 1)*cycle
+let strobe_period = wait_cycles*cycle
+let width = cycle - 2*ramp
+let e1 = t_test + ramp
+alter @vtest[pwl] = [ 0 0 $&t_test 0 $&e1 $&supply ]
+let e1 = t_on + ramp
+let e2 = t_zero + ramp
+alter @vzero[pwl] = [ 0 0 $&t_on 0 $&e1 $&supply $&t_zero $&supply $&e2 0 ]
+let e2 = t_hold + ramp
+let e3 = t_track + ramp
+let e4 = t_hold2 + ramp
+alter @vtrk[pwl] = [ 0 0 $&t_on 0 $&e1 $&supply $&t_hold $&supply $&e2 0 $&t_track 0 $&e3 $&supply $&t_hold2 $&supply $&e4 0 ]
+let e2 = t_az + ramp
+let e4 = t_az2 + ramp
+alter @vaz[pwl] = [ 0 0 $&t_on 0 $&e1 $&supply $&t_az $&supply $&e2 0 $&t_track 0 $&e3 $&supply $&t_az2 $&supply $&e4 0 ]
+let e1 = t_healthy + ramp
+let e2 = t_healthy + cycle - ramp
+let e3 = t_healthy + cycle
+alter @vstrb1[pwl] = [ 0 0 $&t_healthy 0 $&e1 $&supply $&e2 $&supply $&e3 0 ]
+alter @vstrb2[pulse] = [ 0 $&supply $&t_search $&ramp $&ramp $&width $&strobe_period ]
+
 * The DET step is read 1 ns before a strobe against the level 1 ns before the hold, as the
 * testmode bench reads it, HLO's step at the same time, and the decision 0.8 ns after STRB
 * falls. Every measure has a name of its own, so that a failed one cannot pass on an earlier
@@ -68,11 +106,10 @@ save v(det) v(hlo) v(clo) v(chi)
 echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
 
 * search settings and state, set before the first analysis so that every plot sees them
-let amp_first = 0.0215
-let amp_large = 0.06
 let resolution_mv = 0.1
 let strobes_max = 12
-let strobe_period = 50e-9
+let offset_mv = -1.0
+let reach = 0.4
 let zero_step = 0
 let center = 0
 let lo_step = 0
@@ -88,58 +125,50 @@ let a = 0
 let pause = 0
 let before = 0
 let target = 0
+let step_healthy_mv = 0
 
-* Zero trial: no tone, and DET sits about 4 mV below HLO, far from balance, so a 100 ps step
-* limit serves. CLO must stay low. HLO's step here is the injected threshold through the
-* hold, which centres the search.
-alterparam amp = 0
-reset
-tran 100p 262n 0 100p
-meas tran held_zero find v(det) at=119n
-meas tran level_zero find v(det) at=249n
-meas tran hlo_zero find v(hlo) at=249n
-meas tran clo_zero find v(clo) at=260.9n
-meas tran chi_zero find v(chi) at=260.9n
-let zero_step = (level_zero - held_zero)*1e3
-let center = (hlo_zero - held_zero)*1e3
-let clo_d = clo_zero gt 0.5
-let chi_d = chi_zero gt 0.5
-echo "trial 0 $&zero_step $&clo_d $&chi_d $&center" >> detmc_trials.txt
-
-* Search: one transient with a 20 ps step limit, which resolves the tone in seven points.
-* Its hold is taken with the first amplitude on, near the threshold at ss_hot. The
-* transient pauses 0.8 ns after each strobe falls, and the tone's next amplitude is applied
-* there, 39 ns before the next strobe. DET follows an amplitude change with a time constant
-* of about 15 ns at ss_hot, which leaves about 7 % of the last change after 39 ns. With 19 ns
-* (strobes 30 ns apart) seed 28 decided at 1.53 mV along one search path, while another had
-* bracketed it between 1.14 and 1.37 mV. The step is read where the comparator sees it. A
-* decision leaves no trace in the next one: with a fixed schedule of steps above and below
-* the threshold, the latch input at equal DET steps differed by under 2 uV referred to DET.
-* The amplitudes bisect the DET step between the largest step that left CLO low (at first
-* the zero trial) and the smallest that set it, until the gap is at most 0.1 mV; until a
-* step sets CLO, each next target doubles the last step. Bisection from a bracket of a few
-* millivolts needs about six strobes, so twelve leave room for steps that land off their
-* target while DET still moves. Each amplitude comes from a straight line in amp^2 through
-* the zero trial and the last strobe. The last strobe takes a large tone and must set CLO.
-let lo_step = zero_step
-let sq = amp_first^2
-alterparam amp = $&amp_first
-reset
-* The first pause prints "doAnalyses: Too many iterations without convergence", yet the run
-* goes on. Where this was checked, DET and HLO before the first pause matched those of an
-* uninterrupted transient to 0.1 uV.
-let pause = 260.9e-9
+* One transient with a 20 ps step limit, which resolves the tone in seven points. The tone has
+* the amplitude of code 0 from the start (amp_healthy), as the tester's tone has with TEST low.
+* The transient pauses 0.8 ns after each search strobe falls and the tone's next amplitude is
+* applied there. The first search strobe keeps the held amplitude (the zero step, CLO must stay
+* low), and the first target lies offset_mv from HLO's step there, where the threshold sat on
+* the nominal circuit. Until a step has set CLO, each next target lies reach above the largest
+* step that left it low, and until one has left it low above the zero step, reach below the
+* smallest that set it, reach doubling each time; then the targets bisect the gap until it is at
+* most 0.1 mV. Each amplitude comes from a straight line in amp^2 through the zero step and the
+* last strobe (the first from the healthy step). The last strobe takes a large tone and must set
+* CLO.
+let amp_healthy = 0.0184
+let amp_large = 0.06
+let sq = amp_healthy^2
+alter vamp dc = $&amp_healthy
+let pause = t_search + cycle + 0.8n
 stop when time > $&pause
 * the transient reaches past the last strobe that strobes_max allows
-let t_stop = 260.9e-9 + strobe_period*(strobes_max - 1) + 9e-9
+let t_stop = pause + strobe_period*(strobes_max - 1) + 1n
 tran 20p $&t_stop 0 20p
-meas tran held_search find v(det) at=119n
+let before = t_hold - 1n
+meas tran held_zero find v(det) at=$&before
+let before = t_healthy - 1n
+meas tran level_healthy find v(det) at=$&before
+meas tran hlo_healthy find v(hlo) at=$&before
+let before = t_healthy + cycle + 0.8n
+meas tran clo_healthy find v(clo) at=$&before
+meas tran chi_healthy find v(chi) at=$&before
+let step_mv = (level_healthy - held_zero)*1e3
+let hlo_mv = (hlo_healthy - held_zero)*1e3
+let clo_d = clo_healthy gt 0.5
+let chi_d = chi_healthy gt 0.5
+let step_healthy_mv = step_mv
+echo "healthy $&amp_healthy $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
+let before = t_hold2 - 1n
+meas tran held_search find v(det) at=$&before
 
 let j = 0
 while j < strobes_max
   set t = "$&j"
-  let before = 249e-9 + strobe_period*j
-  let pause = 260.9e-9 + strobe_period*j
+  let before = t_search - 1n + strobe_period*j
+  let pause = t_search + cycle + 0.8n + strobe_period*j
   meas tran level$t find v(det) at=$&before
   meas tran hlo$t find v(hlo) at=$&before
   meas tran clo$t find v(clo) at=$&pause
@@ -152,6 +181,11 @@ while j < strobes_max
   echo "trial $&a $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
   if last
     break
+  end
+  if j eq 0
+    let zero_step = step_mv
+    let lo_step = step_mv
+    let center = hlo_mv
   end
 
   * bracket
@@ -169,8 +203,10 @@ while j < strobes_max
   if hi_step - lo_step <= resolution_mv
     let last = 1
   end
-  if step_mv - zero_step < 0.01
-    let last = 1
+  if j gt 0
+    if step_mv - zero_step < 0.01
+      let last = 1
+    end
   end
   if j eq strobes_max - 2
     let last = 1
@@ -178,12 +214,26 @@ while j < strobes_max
   if last
     let sq = amp_large^2
   else
-    if hi_step > 100
-      let target = max(2*step_mv, step_mv + 1)
+    if j eq 0
+      let target = center + offset_mv
     else
-      let target = (lo_step + hi_step)/2
+      if hi_step > 100
+        let target = lo_step + reach
+        let reach = 2*reach
+      else
+        if lo_step eq zero_step
+          let target = max((lo_step + hi_step)/2, hi_step - reach)
+          let reach = 2*reach
+        else
+          let target = (lo_step + hi_step)/2
+        end
+      end
     end
-    let sq = sq*(target - zero_step)/(step_mv - zero_step)
+    if j eq 0
+      let sq = amp_healthy^2*(1 + (target - zero_step)/step_healthy_mv)
+    else
+      let sq = amp_healthy^2 + (sq - amp_healthy^2)*(target - zero_step)/(step_mv - zero_step)
+    end
   end
   let a = sqrt(sq)
   alter vamp dc = $&a
@@ -191,7 +241,7 @@ while j < strobes_max
 
   * A stop on time equal to the pause was passed over at some strobes, so each pause is the
   * first point after its time, and the stop is replaced before every resume.
-  let pause = 260.9e-9 + strobe_period*j
+  let pause = t_search + cycle + 0.8n + strobe_period*j
   delete all
   stop when time > $&pause
   resume
@@ -201,9 +251,13 @@ delete all
 * Noise of the low comparator's first stage with AZ high, so that every node has a DC
 * path. Its output noise is referred to the input by the gain at 1 MHz, because an
 * input-referred total grows without bound above the stage's pole.
-alterparam noisemode = 1
 alterparam amp = 0
 reset
+alter @vtest[pwl] = [ 0 $&supply 1n $&supply ]
+alter @vzero[pwl] = [ 0 $&supply 1n $&supply ]
+alter @vtrk[pwl] = [ 0 $&supply 1n $&supply ]
+alter @vaz[pwl] = [ 0 $&supply 1n $&supply ]
+alter @vstrb1[pwl] = [ 0 0 1n 0 ]
 op
 ac lin 1 1e6 1e6
 let pre_gain = mag(v(xcmplo.a1p) - v(xcmplo.a1n))/mag(v(det) - v(hlo))

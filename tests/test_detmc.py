@@ -1,6 +1,7 @@
 """Known answers for twiga/detmc.py, the reduction of the detmc bench's trials."""
 
 import math
+import re
 import os
 import subprocess
 import sys
@@ -13,55 +14,71 @@ sys.path.insert(0, str(ROOT))
 from twiga import detmc  # noqa: E402
 
 HEADER = "trial amp_v step_mv clo chi hlo_mv\n"
+A0 = 0.0184                            # the held tone, code 0's amplitude
+HEALTHY = (A0, 12.0, 1, 0, 4.3)        # the code-0 step strobed before the search
 
 
-def write(path, trials, noise=0.1):
-    text = HEADER + "".join(f"trial {' '.join(str(v) for v in trial)}\n" for trial in trials)
+def row(kind, values):
+    return f"{kind} {' '.join(str(v) for v in values)}\n"
+
+
+def write(path, trials, noise=0.1, healthy=HEALTHY):
+    text = HEADER + (row("healthy", healthy) if healthy is not None else "")
+    text += "".join(row("trial", trial) for trial in trials)
     if noise is not None:
         text += f"preamp_noise_mv {noise}\n"
     path.write_text(text)
     return path
 
 
-def search(threshold_mv, gain=3.7, center=1.67, first=0.0215, large=0.06, window=0.6, resolution=0.1, strobes=10):
-    """Trials as the deck makes them, for a step of gain * amp^2 volts and a given threshold."""
+def search(threshold_mv, gain=3.7, center=4.3, offset=-1.0, width=0.4, large=0.06, resolution=0.1, strobes=12):
+    """Trials as the deck makes them, for a DET step of gain * (amp^2 - A0^2) volts against the held
+    code-0 level, and a given threshold."""
     zero_step = -0.05
-    trials = [(0, zero_step, 0, 0, center)]
-    lo_step, hi_step, square, last = zero_step, 1e3, first ** 2, False
+    trials = [(A0, zero_step, 0, 0, center)]
+    lo_step, hi_step, square, last, reach = zero_step, 1e3, A0 ** 2, False, width
     for j in range(strobes):
-        step = zero_step + gain * square * 1e3
-        clo = int(step > threshold_mv)
-        trials.append((math.sqrt(square), step, clo, 0, center + 0.1 * step / threshold_mv))
-        if last:
-            break
-        if clo:
-            hi_step = min(hi_step, step)
-        else:
-            lo_step = max(lo_step, step)
+        if j:
+            step = zero_step + gain * (square - A0 ** 2) * 1e3
+            clo = int(step > threshold_mv)
+            trials.append((math.sqrt(square), step, clo, 0, center + 0.1 * step / threshold_mv))
+            if last:
+                break
+            if clo:
+                hi_step = min(hi_step, step)
+            else:
+                lo_step = max(lo_step, step)
         last = hi_step - lo_step <= resolution or j == strobes - 2
         if last:
             square = large ** 2
             continue
-        low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
-        if high_end - low_end < resolution:
-            window *= 4
-            low_end, high_end = max(lo_step, center - window), min(hi_step, center + window)
-        target = 0.5 * (low_end + high_end)
-        square *= (target - zero_step) / (step - zero_step)
+        if j == 0:
+            target = center + offset
+        elif hi_step > 100:
+            target = lo_step + reach
+            reach *= 2
+        elif lo_step == zero_step:
+            target = max(0.5 * (lo_step + hi_step), hi_step - reach)
+            reach *= 2
+        else:
+            target = 0.5 * (lo_step + hi_step)
+        square = A0 ** 2 + (target - zero_step) / (gain * 1e3)
     return trials
 
 
 def test_known_threshold(tmp_path):
-    trials, noise = detmc.read_record(write(tmp_path / "r.txt", search(2.0)))
+    healthy, trials, noise = detmc.read_record(write(tmp_path / "r.txt", search(2.0)))
+    assert healthy == HEALTHY
     thr, resolution = detmc.threshold(trials)
     assert resolution <= 0.1
     assert abs(thr - 2.0) <= resolution / 2
-    assert len(trials) <= 7
+    assert len(trials) <= 10
+    assert len(search(3.1)) <= 7  # a threshold near HLO's step less 1 mV
     assert noise == 0.1
 
 
 def test_threshold_outside_the_window_is_still_found():
-    for threshold_mv in (0.4, 3.1):
+    for threshold_mv in (0.4, 3.1, 6.5):
         thr, resolution = detmc.threshold(search(threshold_mv))
         assert resolution <= 0.1
         assert abs(thr - threshold_mv) <= resolution / 2
@@ -76,7 +93,7 @@ def test_order_of_trials_does_not_matter():
 
 
 def test_threshold_takes_the_largest_low_and_smallest_high():
-    trials = [(0, 0.0, 0, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 0, 0, 1.9), (0.02, 8.0, 1, 0, 1.9), (0.015, 4.5, 1, 0, 1.9), (0.012, 2.9, 0, 0, 1.9)]
+    trials = [(A0, 0.0, 0, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 0, 0, 1.9), (0.02, 8.0, 1, 0, 1.9), (0.015, 4.5, 1, 0, 1.9), (0.012, 2.9, 0, 0, 1.9)]
     assert detmc.threshold(trials) == pytest.approx((3.7, 1.6))
     swapped = [trials[0], trials[1], trials[5], trials[4], trials[3], trials[2]]
     assert detmc.threshold(swapped) == pytest.approx((3.7, 1.6))
@@ -86,33 +103,46 @@ def test_noise_counts_the_preamplifier_twice_and_ktc():
     ktc_only = detmc.noise_sigma(0.0, 1e-12, 27.0)
     assert ktc_only == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12) * 1e3)
     assert detmc.noise_sigma(0.3, 1e9, 27.0) == pytest.approx(0.3 * math.sqrt(2), rel=1e-6)
-    figures = detmc.figures(search(2.0), 0.05, 1e-12, 85.0)
+    figures = detmc.figures(HEALTHY, search(2.0), 0.05, 1e-12, 85.0)
     assert figures["thr_lo_low_mv"] == pytest.approx(figures["thr_lo_mv"] - 3 * figures["noise_mv"])
     assert figures["thr_lo_high_mv"] == pytest.approx(figures["thr_lo_mv"] + 3 * figures["noise_mv"])
     assert figures["zero_step_clo"] == 0 and figures["large_step_clo"] == 1
 
 
 def test_hlo_step_comes_from_the_bracketing_trials():
-    trials = [(0, -0.05, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9), (0.0215, 1.7, 0, 0, 1.8),
+    trials = [(A0, -0.05, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9), (0.0215, 1.7, 0, 0, 1.8),
               (0.06, 13.0, 1, 0, 2.6)]
-    figures = detmc.figures(trials, 0.0, 1e9, 85.0)
+    figures = detmc.figures(HEALTHY, trials, 0.0, 1e9, 85.0)
     assert figures["thr_lo_mv"] == pytest.approx(1.75)
     assert figures["hlo_step_mv"] == pytest.approx(1.85)
     assert figures["cmp_offset_mv"] == pytest.approx(-0.1)
     assert figures["large_step_mv"] == 13.0 and figures["trials"] == 5
     reordered = [trials[0], trials[2], trials[3], trials[1], trials[4]]
-    assert detmc.figures(reordered, 0.0, 1e9, 85.0)["hlo_step_mv"] == pytest.approx(1.85)
+    assert detmc.figures(HEALTHY, reordered, 0.0, 1e9, 85.0)["hlo_step_mv"] == pytest.approx(1.85)
 
 
 @pytest.mark.parametrize("trials", [
-    [(0, 0.0, 1, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # zero step high
-    [(0, 0.0, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 0, 0, 2.6)],  # large step low
+    [(A0, 0.0, 1, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # zero step high
+    [(A0, 0.0, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 0, 0, 2.6)],  # large step low
     [(0.01, 0.4, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.7, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # no zero trial
-    [(0, 0.0, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # gap of 0.2 mV
+    [(A0, 0.0, 0, 0, 1.6), (0.021, 1.6, 0, 0, 1.7), (0.022, 1.8, 1, 0, 1.9), (0.06, 13.0, 1, 0, 2.6)],  # gap of 0.2 mV
 ])
 def test_undecided_sample_fails(trials):
     with pytest.raises(detmc.DetmcError):
-        detmc.figures(trials, 0.05, 1e-12, 85.0)
+        detmc.figures(HEALTHY, trials, 0.05, 1e-12, 85.0)
+
+
+@pytest.mark.parametrize("healthy", [(A0, 2.0, 0, 0, 4.3), (A0, 130.0, 1, 1, 4.3)])
+def test_a_healthy_step_that_fails_the_comparison_fails(healthy):
+    with pytest.raises(detmc.DetmcError, match="healthy step"):
+        detmc.figures(healthy, search(3.1), 0.05, 1e-12, 85.0)
+
+
+def test_a_search_off_the_held_tone_fails():
+    trials = search(3.1)
+    moved = [(A0 * 1.1,) + trials[0][1:]] + trials[1:]
+    with pytest.raises(detmc.DetmcError, match="held"):
+        detmc.figures(HEALTHY, moved, 0.05, 1e-12, 85.0)
 
 
 def test_hold_capacitance_from_params(tmp_path):
@@ -126,8 +156,8 @@ def test_hold_capacitance_from_params(tmp_path):
 
 @pytest.mark.parametrize("trials", [
     [(0, 0.0, 1, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 1, 0, 1.9)],      # high at the zero step
-    [(0, 0.0, 0, 0, 1.9), (0.03, 18.0, 0, 0, 1.9), (0.01, 2.0, 0, 0, 1.9)],      # low at the large step
-    [(0, 0.0, 0, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 1, 0, 1.9), (0.012, 3.0, 0, 0, 1.9)],  # not monotonic
+    [(A0, 0.0, 0, 0, 1.9), (0.03, 18.0, 0, 0, 1.9), (0.01, 2.0, 0, 0, 1.9)],      # low at the large step
+    [(A0, 0.0, 0, 0, 1.9), (0.03, 18.0, 1, 0, 1.9), (0.01, 2.0, 1, 0, 1.9), (0.012, 3.0, 0, 0, 1.9)],  # not monotonic
 ])
 def test_unusable_decisions_fail(trials):
     with pytest.raises(detmc.DetmcError):
@@ -143,6 +173,9 @@ def test_unusable_decisions_fail(trials):
     HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 18 2 0 1.9\ntrial 0.01 2 0 0 1.9\npreamp_noise_mv 0.1\n",
     HEADER + "trial 0 0.0 0 0\ntrial 0.03 18 1 0\ntrial 0.01 2 0 0\npreamp_noise_mv 0.1\n",          # old record, no HLO
     HEADER + "trial 0 0.0 0 0 1.9\ntrial 0.03 18 1 0 1.9\nError: timestep too small\npreamp_noise_mv 0.1\n",
+    HEADER + "healthy 0.0184 12 1 0 4.3\ntrial 0.0184 0.0 0 0 1.9\ntrial 0.03 18 1 0 1.9\ntrial 0.02 2 0 0 1.9\n"
+    "healthy 0.0184 12 1 0 4.3\npreamp_noise_mv 0.1\n",                                             # healthy row twice
+    HEADER + "trial 0.0184 0.0 0 0 1.9\ntrial 0.03 18 1 0 1.9\ntrial 0.02 2 0 0 1.9\npreamp_noise_mv 0.1\n",  # none
 ])
 def test_garbled_record_fails(tmp_path, text):
     path = tmp_path / "r.txt"
@@ -178,3 +211,13 @@ def test_main_fails_without_record_or_temperature(tmp_path):
     assert run_main(tmp_path).returncode != 0
     write(tmp_path / detmc.RECORD, search(2.0))
     assert run_main(tmp_path, temp=None).returncode != 0
+
+
+def test_deck_waits_follow_the_sequencer():
+    rtl = (ROOT / "rtl" / "twiga_ctrl.sv").read_text()
+    deck = (ROOT / "benches" / "detmc.sp").read_text()
+    for name in ("START_CYCLES", "TRACK_CYCLES", "ZERO_WAIT_CYCLES", "WAIT_CYCLES"):
+        default = re.search(rf"parameter int {name}\s*=\s*(\d+)", rtl)
+        used = re.search(rf"^let {name.lower()} = (\d+)$", deck, re.MULTILINE)
+        assert default and used, name
+        assert int(used.group(1)) == int(default.group(1)), name

@@ -30,8 +30,8 @@ def test_known_residuals(tmp_path):
     figures = residual.compare(normal, paced)
     assert figures["residual"] == pytest.approx([0.1, -0.1, 0.0, 0.5, 0.0, -0.2, 0.0])
     assert figures["worst_mv"] == pytest.approx(0.5)
-    assert figures["smallest_mv"] == pytest.approx(6.9)
-    assert figures["limit_mv"] == pytest.approx(0.69)
+    assert figures["smallest_mv"] == pytest.approx(7.0)
+    assert figures["limit_mv"] == pytest.approx(0.7)
     assert figures["met"]
 
 
@@ -41,21 +41,23 @@ def test_the_worst_is_the_largest_in_size_either_way(first, second):
     normal = [10.0 + first, 10.0, 10.0 + second, 10.0, 10.0, 10.0, 10.0]
     figures = residual.compare(normal, paced)
     assert figures["worst_mv"] == pytest.approx(-1.2)
-    assert not figures["met"]  # 1.2 mV against 0.1 of 8.8 mV
+    assert not figures["met"]  # 1.2 mV against 0.1 of 10 mV
 
 
-def test_the_limit_takes_the_smaller_run():
+def test_the_limit_comes_from_the_settled_run():
     paced = [10.0, 5.0, 10.0, 10.0, 10.0, 10.0, 10.0]
     normal = [10.0, 5.4, 10.0, 10.0, 10.0, 10.0, 10.0]
     figures = residual.compare(normal, paced)
     assert figures["limit_mv"] == pytest.approx(0.5)
     assert figures["met"]
-    assert not residual.compare(paced[:1] + [5.6] + paced[2:], paced)["met"]
+    short = [10.0, -80.0, 10.0, 10.0, 10.0, 10.0, 10.0]  # a strobe long before DET has settled
+    figures = residual.compare(short, paced)
+    assert figures["worst_mv"] == pytest.approx(-85.0) and not figures["met"]
 
 
 def test_a_zero_step_has_no_limit():
     with pytest.raises(residual.ResidualError, match="not a healthy step"):
-        residual.compare([10.0, 0.0, 10, 10, 10, 10, 10], [10.0] * 7)
+        residual.compare([10.0] * 7, [10.0, 0.0, 10, 10, 10, 10, 10])
 
 
 def test_a_missing_log_fails(tmp_path):

@@ -18,23 +18,30 @@ class DetmcError(Exception):
     """A record that gives no threshold."""
 
 
+def read_row(words):
+    """(amp, step_mv, clo, chi, hlo_mv) of a trial or healthy row; ValueError if it is not one."""
+    amp, step, hlo = float(words[1]), float(words[2]), float(words[5])
+    clo, chi = (int(float(word)) for word in words[3:5])
+    if clo not in (0, 1) or chi not in (0, 1) or not all(map(math.isfinite, (amp, step, hlo))):
+        raise ValueError
+    return amp, step, clo, chi, hlo
+
+
 def read_record(path):
-    """([(amp, step_mv, clo, chi, hlo_mv), ...], preamp noise in mV) from the deck's record."""
+    """(healthy row, [(amp, step_mv, clo, chi, hlo_mv), ...], preamp noise in mV) from the deck's record."""
     path = Path(path)
     if not path.is_file():
         raise DetmcError(f"{path}: no such file (did the deck's trials run?)")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines or lines[0] != ["trial", "amp_v", "step_mv", "clo", "chi", "hlo_mv"]:
         raise DetmcError(f"{path}: the header line is missing")
-    trials, noise = [], None
+    healthy, trials, noise = None, [], None
     for number, words in enumerate(lines[1:], 2):
         try:
-            if words[0] == "trial" and len(words) == 6:
-                amp, step, hlo = float(words[1]), float(words[2]), float(words[5])
-                clo, chi = (int(float(word)) for word in words[3:5])
-                if clo not in (0, 1) or chi not in (0, 1) or not all(map(math.isfinite, (amp, step, hlo))):
-                    raise ValueError
-                trials.append((amp, step, clo, chi, hlo))
+            if words[0] == "healthy" and len(words) == 6 and healthy is None and not trials:
+                healthy = read_row(words)
+            elif words[0] == "trial" and len(words) == 6 and healthy is not None:
+                trials.append(read_row(words))
             elif words[0] == "preamp_noise_mv" and len(words) == 2 and noise is None:
                 noise = float(words[1])
                 if not math.isfinite(noise) or noise < 0:
@@ -42,19 +49,26 @@ def read_record(path):
             else:
                 raise ValueError
         except ValueError:
-            raise DetmcError(f"{path}:{number}: not a trial or noise row: {' '.join(words)[:80]!r}") from None
+            raise DetmcError(f"{path}:{number}: not a healthy, trial or noise row in its place: "
+                             f"{' '.join(words)[:80]!r}") from None
+    if healthy is None:
+        raise DetmcError(f"{path}: the healthy strobe's row is missing")
     if len(trials) < 3:
         raise DetmcError(f"{path}: {len(trials)} trials; the record is cut short")
     if noise is None:
         raise DetmcError(f"{path}: the preamplifier noise row is missing")
-    return trials, noise
+    return healthy, trials, noise
 
 
-def check_sanity(trials):
-    """The first trial has no tone and must leave CLO low, the last a large tone and must set it."""
+def check_sanity(healthy, trials):
+    """The healthy code-0 step must pass the comparison before the search. The first trial keeps the held
+    tone and must leave CLO low, the last takes a large tone and must set it."""
     zero, large = trials[0], trials[-1]
-    if zero[0] != 0:
-        raise DetmcError(f"the first trial has a tone of {zero[0]} V, not the zero step")
+    if not healthy[2] or healthy[3]:
+        raise DetmcError(f"the healthy step of {healthy[1]:.4f} mV before the search did not pass "
+                         f"(CLO {healthy[2]}, CHI {healthy[3]})")
+    if zero[0] != healthy[0]:
+        raise DetmcError(f"the first trial has a tone of {zero[0]} V, not the held {healthy[0]} V of the zero step")
     if zero[2]:
         raise DetmcError(f"CLO is high at the zero step ({zero[1]:.4f} mV): the threshold lies below it")
     if not large[2]:
@@ -99,8 +113,8 @@ def noise_sigma(preamp_mv, hold_farads, temp_c):
     return math.sqrt(2 * (preamp_mv * 1e-3) ** 2 + ktc) * 1e3
 
 
-def figures(trials, preamp_mv, hold_farads, temp_c):
-    check_sanity(trials)
+def figures(healthy, trials, preamp_mv, hold_farads, temp_c):
+    check_sanity(healthy, trials)
     thr, resolution = threshold(trials)
     if resolution > RESOLUTION_MAX_MV:
         raise DetmcError(f"the threshold is not decided: the gap between the bracketing steps is "
@@ -116,6 +130,7 @@ def figures(trials, preamp_mv, hold_farads, temp_c):
         "thr_lo_high_mv": thr + SIGMAS * sigma,
         "noise_mv": sigma,
         "resolution_mv": resolution,
+        "healthy_step_mv": healthy[1],
         "zero_step_mv": trials[0][1],
         "zero_step_clo": trials[0][2],
         "large_step_mv": trials[-1][1],
@@ -131,8 +146,8 @@ def main(argv=None):
         if "SIGNOFF_TEMP" not in os.environ:
             raise DetmcError("SIGNOFF_TEMP is not set, so kT/C has no temperature")
         temp_c = float(os.environ["SIGNOFF_TEMP"])
-        trials, preamp_mv = read_record(folder / RECORD)
-        result = figures(trials, preamp_mv, hold_capacitance(), temp_c)
+        healthy, trials, preamp_mv = read_record(folder / RECORD)
+        result = figures(healthy, trials, preamp_mv, hold_capacitance(), temp_c)
     except (DetmcError, OSError, ValueError) as exc:
         print(f"twiga.detmc: error: {exc}", file=sys.stderr)
         return 1

@@ -43,14 +43,15 @@ def read_steps(path):
 
 
 def compare(normal, paced):
-    """Residual of each strobe (normal less paced, mV), the largest in size, and the limit from the smallest step."""
+    """Residual of each strobe (normal less paced, mV), the largest in size, and the limit from the smallest
+    settled step, that of the paced run."""
     if len(normal) != len(STROBES) or len(paced) != len(STROBES):
         raise ResidualError(f"expected {len(STROBES)} steps in each run, got {len(normal)} and {len(paced)}")
     residual = [a - b for a, b in zip(normal, paced)]
     worst = max(residual, key=abs)
-    smallest = min(min(normal), min(paced))
+    smallest = min(paced)
     if smallest <= 0:
-        raise ResidualError(f"a judged step of {smallest:.3f} mV is not a healthy step, so there is no limit")
+        raise ResidualError(f"a settled judged step of {smallest:.3f} mV is not a healthy step, so there is no limit")
     return {"residual": residual, "worst_mv": worst, "limit_mv": SHARE * smallest, "smallest_mv": smallest,
             "met": abs(worst) < SHARE * smallest}
 
