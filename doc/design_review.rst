@@ -364,3 +364,102 @@ The model, the sequencer's own benches and the flow were read against concrete c
        router's errors, the antenna nets and pins and every other rule of the deck, and the run prints
        the density items as a note.
      - row ``flow_violations``; the note in the flow's output
+
+Review of the extracted design
+------------------------------
+
+The landed design with its core drawn was read again as netlists, records and run logs, with a few
+runs outside CI (a transient compression run at two settings, rf and noise at points that CI does not
+visit). Every row held at every corner, but with little margin where it matters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - CI cost 229 CPU-minutes (six testmode runs of about 22 minutes on one thread and 50 detmc
+       samples of about 100 s). On a two-core machine ``.ci/run`` took 117.9 minutes against a limit of
+       120.
+     - A faster test path: a detector that settles in a few ns, an auto-zero that recovers within its
+       cycles, and a sequence of at most 0.8 us.
+     - ``time make check`` and one ``.ci/run`` on a clean clone pinned to two cores (``runs/ci/``)
+   * - G2
+     - medium
+     - The extracted amplifier has little margin: 13.22 dB of gain at tt against 13 dB, NF 3.46 dB
+       against the 3.5 dB stretch, mu 1.047 at ss_hot. FoM0 fell from 62 on the schematic to 42.
+     - Not built yet. The amplifier is to be re-sized for the extracted view with mu held at 1.15 in
+       every code and test state.
+     - rf, noise and stab at the four corners and the crossings, once the re-sized stage exists
+   * - G3
+     - medium
+     - mu is 0.973 at the ff_hot_wcs crossing in the test-only state S = 000, B = 100.
+     - Not built yet. It is listed in ``signoff/pending`` as ``crossing-stab-bank``.
+     - ``make crossings`` with the stab bench (``runs/crossings/summary.txt``)
+   * - G4
+     - low
+     - The stab bench covers the code-3 bank states of the test but not the states of the steering
+       comparisons (S = 011 with B = 111, S = 001 with B = 011).
+     - Not built yet. These states are to be added to the stab bench with the re-sized amplifier.
+     - stab bench
+   * - G5
+     - medium
+     - At the lowest setting a transistor transient compresses about 3 dB earlier than the model's
+       -8.6 dBm.
+     - Not built yet. A compression bench per setting is to be compared with the model, and the model
+       mended where it leaves something out.
+     - a compression bench beside the model, once it exists
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The OUT step of a steering move (47 to 136 mV at ss_hot) reached only the main follower, through
+       CC, and decayed with RB CC (about 9.5 ns) times a detector gain of about 10. DET needed 80 to
+       240 ns to come within 0.1 mV, far longer than a short sequence gives.
+     - Not built yet in this revision of the file; the detector's common-mode step and
+       faster gain chain are in work.
+     - testmode at every corner, and ``make residual`` (``runs/testmode/residual.md``), which compares
+       every strobe with a run whose waits are four times longer
+   * - E2
+     - high
+     - With one or two cycles of auto-zero, the first preamplifier stage (pole near 8 ns) still held
+       about 2.3 mV of the previous comparison's overdrive, enough to move the code-1 threshold over
+       its limit. detmc's only auto-zero started from rest, so it could not see this.
+     - Not built yet in this revision of the file; the comparator's faster preamplifier is in
+       work.
+     - detmc at ss_hot over 50 samples (rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``)
+   * - E3
+     - high
+     - At 0.76 s per ns of sequence, six testmode runs of a 0.69 us deck would nearly fill 100
+       CPU-minutes, and drawing the bias and comparators as netlisted would double the device count.
+     - The sequence is at most 0.8 us, XSPICE's step control is relaxed (``xtrtol``), and CI's figures
+       are measured. The drawn bias and comparators are not built yet.
+     - ``runs/testmode/time/``, ``time make check`` and the two-core CI run (``runs/ci/``)
+   * - E4
+     - medium
+     - FoM0 is about 129 / I (I in mA) at 14.0 dB and 3.3 dB, so a 3.5 mA budget would lower it.
+     - Not built yet. The re-sized amplifier is to take the least current that meets its targets, at
+       most 3.0 mA, and the README is to print FoM0 with its terms.
+     - idd at tt and the README's FoM0, once the re-sized stage exists
+   * - E5
+     - medium
+     - Shorter wiring returns only about 0.16 dB, and twiga_pass drawn as netlisted would put CB's
+       Metal5 plate (about 13.5 fF) on G.
+     - Not built yet. twiga_pass is to be drawn with CB's Metal5 plate on RFIN.
+     - twiga_pass's own configuration, once drawn

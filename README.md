@@ -111,12 +111,27 @@ comes from the extracted core, the schematic or the model.
 
 ## Commands
 
+On a fresh machine one set-up command makes the virtual environment `build/venv` with the packages of
+`requirements.txt`, and every target below runs in it (the system's tools, the kit and `signoff` must
+already be installed, as `.ci/run` checks):
+
+```
+make setup
+```
+
 The main job, one corner of the short benches (gain, S11, NF, stability and start-up), recorded under
-`runs/bench/`:
+`runs/bench/`. It draws the core first if `build/gds/twiga_core.gds` is missing:
 
 ```
 make bench CORNER=slow VDD=1.08 TEMP=85
 ```
+
+`signoff sim --corner` replaces the corners of every row, so at any corner other than tt the rows
+that the specification sets at typical only (top-setting gain of 13 dB and the 3.5 dB NF stretch)
+are judged at that corner as well. They can read as missed there, and the command then exits 1
+although every row of that corner is met. In the run of
+`runs/bench/ss_hot_1.08V_85C/summary.txt`, for example, every row of ss_hot is met and the make target
+still fails on `gain_top_typ` (12.33 dB against 13) and `nf_typ` (4.18 dB against 3.5).
 
 The test command, which runs the pytest cases and then `signoff run` whole on every configuration in
 `signoff/`:
@@ -132,6 +147,8 @@ measurement of LU.b and the wide-line spacing on that GDS), `make layout-png` (t
 sequence in transient, `TESTMODE=testmode_stuck` or `testmode_bank` for a stuck steering or bank line),
 `make coverage` (the test-mode fault list at ss_hot, recorded under `runs/testmode/`), `make crossings`
 (each block's shortest bench at the crossings of the ranges, recorded under `runs/crossings/`),
+`make residual` (the settling residual at every strobe of the test sequence, against a run with every
+wait four times longer, at the four corners, recorded in `runs/testmode/residual.md`),
 `make model` (the Python model's gain, S11 and NF over the band and its figures per setting at each
 corner, recorded under `runs/model/`) and `make plots` (the PNG plots in `doc/`, drawn from the records
 under `runs/model/` and `runs/testmode/extracted/` with no simulation) and `make logic` (the sequencer's

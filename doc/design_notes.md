@@ -358,3 +358,27 @@ note.
 was extracted, because every other block is a schematic. The datasheet reads each run folder's
 `cells.spice` instead, which marks an extracted core. `report.json` holds no commit or date, so the
 datasheet takes the run's time from the file and checks its input hashes against the tree.
+
+## XSPICE cut the time-step tolerance to 1
+
+With the sequencer in XSPICE, ngspice reduces `trtol` to 1 for the whole circuit ("Reducing trtol to 1
+for xspice 'A' devices"), so the 7 GHz tone ran at about a fifth more time points, and a fifth of them
+were rejected. The tester now sets `xtrtol=7`, which keeps the default `trtol` with the digital models in
+place. On a 200 ns slice at ss_hot the run went from 169 to about 135 s with the same DET and OUT
+readings (`runs/testmode/time/xtrtol_ss_hot.txt`).
+
+## The old detector on the short sequence
+
+The first try of the short sequence (START 6, TRACK 3, ZERO_WAIT 4, WAIT 3, TOP_WAIT 4, LEVEL_WAIT 2)
+kept the detector and comparators of the long one, and it failed at ss_hot with judged steps of -71 to
+-85 mV and a zero drift of -53 mV (`runs/testmode/time/short_sequence_first_cut_ss_hot.txt`). DET was
+still falling from the kick at TEST rise, when the comparators' tails start, and each steering step
+reached the main follower through RB CC and decayed with about 9.5 ns. The waits alone cannot fix this,
+so the detector and the first comparator stage were made faster (below).
+
+## detmc's auto-zero started from rest
+
+detmc searched the threshold with one auto-zero from the operating point, so a threshold moved by the
+previous comparison's overdrive never showed in it. The deck now strobes a healthy code-0-sized step
+first, as the sequence does, and then runs its search with the sequencer's own waits, set from the same
+cycle counts as the RTL defaults (`tests/test_detmc.py` compares them).
