@@ -35,13 +35,27 @@ XD3P TRD TRDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * charge onto VBD and left DET slewing from near VDD, over 100 ns at ss_hot.
 XBDC VBD VSS cap_cmim w=5u l=5u  $ keeps the sink gates quiet
 
-* Both follower gates sit at VDD. The main one takes the tone through CC, so a DC step of
-* OUT at a code change reaches it only as a pulse that dies in a few ns, and the zero switch
-* has VDD as its drive at every code. The switch is open in the zero phase and with TEST low.
-XCC IN CX cap_cmim w={det_cc} l={det_cc}  $ large against the gate node
+* The main follower takes the tone through CC, and the zero switch has VDD as its drive at
+* every code. The switch is open in the zero phase and with TEST low.
+XCC IN CX cap_cmim w={det_cc} l={det_cc}  $ 0.95 of the tone at CX
 XRBX VDD CX VSS rppd w=0.5u l={det_rb_l}  $ DC for CX, light on OUT at 7 GHz
 XZSP GM ZI CX VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ shared drain on the gate side
 XRBG VDD GM VSS rppd w=0.5u l={det_rb_l}  $ holds the gate while the switch is open
+
+* A DC step of OUT at a code change, and its slow tail while the core's bias settles, reach
+* CX as a pulse. The replica gate takes CX through a low-pass that stops the tone, so both
+* followers see the pulse and the first stage rejects it. In the zero phase and with TEST low
+* both gates are held at VDD, and CX sees only open switches, as the core was sized with.
+XZSR GQ ZI CX VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ least load on CX when open
+XRSR GQ GR VSS rppd w=0.5u l={det_rsr_l}  $ low-pass, light on CX
+XCFR GR VDD cap_cmim w={det_cfr} l={det_cfr}  $ stops the tone at the replica gate
+XGRP GR ZB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum, DC only
+
+* RBT joins RBX and RBG in test mode outside the zero phase, so that the pulse is smaller and
+* shorter. It hangs behind a small switch, because a lower RBG alone changed OUT's load in
+* normal mode enough to move the core's sizes.
+XZST GM ZI GT VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ least load on GM when open
+XRBT VDD GT VSS rppd w=0.5u l={det_rbt_l}  $ halves the return of CX in test mode
 
 * Loads and degeneration are rppd like the bias reference resistor, so the drops and gains
 * track the sink currents over corners.
@@ -50,7 +64,7 @@ XRBG VDD GM VSS rppd w=0.5u l={det_rb_l}  $ holds the gate while the switch is o
 * level on a capacitor, RDG1 turns the difference into current, and the drain loads return
 * to VDD. The load drop stays small, because the followers' sources sit only a VGS below VDD.
 XFM DM GM MH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} ps={det_f_ps} pd={det_f_pd}  $ weak inversion rectifier
-XFR DI VDD RH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} ps={det_f_ps} pd={det_f_pd}  $ same as the main one
+XFR DI GR RH VSS sg13_lv_nmos w={det_fw} l={det_fl} as={det_f_as} ad={det_f_ad} ps={det_f_ps} pd={det_f_pd}  $ same as the main one
 XCHM MH VSS cap_cmim w={det_ch} l={det_ch}  $ averages the rectified current
 XCHR RH VSS cap_cmim w={det_ch} l={det_ch}  $ same settling as the main node
 XRDG1 MH RH VSS rppd w=0.5u l={det_rdeg1_l}  $ keeps the first stage linear
@@ -58,7 +72,7 @@ XS1M MH VBD VSS VSS sg13_lv_nmos w={det_s1_w} l={det_sl} as={det_s1_as} ad={det_
 XS1R RH VBD VSS VSS sg13_lv_nmos w={det_s1_w} l={det_sl} as={det_s1_as} ad={det_s1_ad} ps={det_s1_ps} pd={det_s1_pd}
 XRL1M VDD DM VSS rppd w=0.5u l={det_rl1_l}  $ same as the replica side
 XRL1R VDD DI VSS rppd w=0.5u l={det_rl1_l}  $ first-stage gain
-XCDM DM VDD cap_cmim w={det_cd} l={det_cd}  $ holds the main drain quiet at 7 GHz
+XCDM DM VDD cap_cmim w={det_cd} l={det_cd}  $ 7 GHz filter near 1 ns with RL1
 XCDR DI VDD cap_cmim w={det_cd} l={det_cd}  $ same load as the main drain
 
 * The second stage takes DI minus DM. A load on the DI side took XGA into triode at the top
@@ -72,8 +86,8 @@ XRL2B VDD DO VSS rppd w=0.5u l={det_rl2_l}  $ second-stage gain
 
 * DET buffer
 XBF VDD DO DET VSS sg13_lv_nmos w={det_bw} l={det_bl} as={det_b_as} ad={det_b_ad} ps={det_b_ps} pd={det_b_pd}  $ drives the hold and comparator inputs
-XSKB DET VBD VSS VSS sg13_lv_nmos w={det_bsink_w} l=2u as={det_bsink_as} ad={det_bsink_ad} ps={det_bsink_ps} pd={det_bsink_pd}  $ sink units of 1 uA
-XCDT DET VSS cap_cmim w={det_ct} l={det_ct}  $ holds DET against the switch edges and the tone ripple
+XSKB DET VBD VSS VSS sg13_lv_nmos w={det_bsink_w} l=2u as={det_bsink_as} ad={det_bsink_ad} ps={det_bsink_ps} pd={det_bsink_pd}  $ 1 uA a micron, drives both holds while tracking
+XCDT DET VSS cap_cmim w={det_cdt} l={det_cdt}  $ tone ripple only, the holds carry the switch edges
 
 * threshold track-and-hold
 XTLN DET TRKE HLO VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ DET stays low enough for an NMOS

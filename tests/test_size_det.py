@@ -42,3 +42,9 @@ def test_rows_carry_the_coupled_input():
     rows = {name: value for name, value, _ in size_det.params()}
     assert float(rows["det_cc"]) == pytest.approx(np.sqrt(600e-15 / size_det.CMIM_AREA), rel=1e-2)
     assert "det_lpr_l" not in rows and "det_lpc" not in rows
+
+
+def test_replica_low_pass_stops_the_tone():
+    assert size_det.replica_tone() < 0.1
+    rows = {name: value for name, value, _ in size_det.params()}
+    assert float(rows["det_cfr"]) == pytest.approx(np.sqrt(12e-15 / size_det.CMIM_AREA), rel=1e-2)

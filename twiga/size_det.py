@@ -26,6 +26,11 @@ AMPLITUDE = {
     "tt": {"temp": 27.0, "codes": [0.0259, 0.0362, 0.0516, 0.0809]},
     "ff_cold": {"temp": -20.0, "codes": [0.0284, 0.0400, 0.0568, 0.0800]},
 }
+AMPLITUDE_SHARE = 0.93
+
+# gate node of the main follower without CC: switch, follower gate and resistor ends
+GATE_PARASITIC = 30e-15
+REPLICA_PARASITIC = 5e-15
 
 DESIGN = {
     "slope": 1.35,            # weak-inversion slope factor n of the gain stages
@@ -44,12 +49,16 @@ DESIGN = {
     "stage2_l": 0.5e-6,
     "linear_ratio": 0.85,     # largest share of a stage's current steered at the top code, ff_cold
     "hold": 150e-15,          # follower hold capacitors
-    "drain_hold": 50e-15,     # follower drain capacitors
+    "drain_hold": 10e-15,     # follower drain capacitors
     "coupling": 600e-15,      # tone coupling to the main follower gate
-    "gate_r": 30e3,           # each DC return of the coupled gate; 10 ns for both together
+    "gate_r": 30e3,           # each DC return of the coupled gate, as the core was sized with
+    "test_r": 15e3,           # extra gate return in test mode
+    "replica_r": 20e3,        # CX to the replica gate
+    "replica_c": 12e-15,      # replica gate to VDD, with about 5 fF of the gate and switches beside it
     "buffer_w": 32e-6,
     "buffer_l": 0.13e-6,
-    "buffer_units": 8,
+    "buffer_units": 20,
+    "det_hold": 200e-15,      # DET capacitor
     "track_hold": 1e-12,      # threshold hold capacitors
 }
 
@@ -70,6 +79,17 @@ def follower_shift_square(amplitude, slope, temp_c):
     return np.asarray(amplitude, dtype=float) ** 2 / (4 * nut)
 
 
+def gate_share(design=DESIGN):
+    """Share of OUT's tone at the main follower gate."""
+    return design["coupling"] / (design["coupling"] + GATE_PARASITIC)
+
+
+def replica_tone(design=DESIGN, frequency=7e9):
+    """Share of the gate's tone that passes the replica's low-pass."""
+    pole = design["replica_r"] * (design["replica_c"] + REPLICA_PARASITIC)
+    return 1 / math.hypot(1, 2 * math.pi * frequency * pole)
+
+
 def resistor_length(ohms, sheet, w):
     return ohms / sheet * w
 
@@ -81,8 +101,10 @@ def cmim_side(farads):
 def steps(design=DESIGN):
     """Follower difference at the first stage per code, and its smallest step, for every corner in AMPLITUDE."""
     out = {}
+    scale = gate_share(design) / AMPLITUDE_SHARE
     for corner, entry in AMPLITUDE.items():
-        shift = design["follower_share"] * follower_shift(entry["codes"], design["rectifier_slope"], entry["temp"])
+        amplitude = scale * np.asarray(entry["codes"])
+        shift = design["follower_share"] * follower_shift(amplitude, design["rectifier_slope"], entry["temp"])
         out[corner] = {"shift": shift, "step_min": float(np.min(np.diff(np.concatenate([[0.0], shift]))))}
     return out
 
@@ -135,8 +157,14 @@ def params(lut=None):
          f"{stage['degeneration1'] / 1e3:.0f} kohm, first-stage gain {d['stage1_gain']:g}"),
         ("det_ch", f"{cmim_side(d['hold']):.3g}", f"{d['hold'] * 1e15:.0f} fF, 7 GHz ripple far below 0.1 mV"),
         ("det_cd", f"{cmim_side(d['drain_hold']):.3g}", f"{d['drain_hold'] * 1e15:.0f} fF on each drain"),
-        ("det_cc", f"{cmim_side(d['coupling']):.3g}", f"{d['coupling'] * 1e15:.0f} fF, 0.93 of the tone at the gate"),
+        ("det_cc", f"{cmim_side(d['coupling']):.3g}",
+         f"{d['coupling'] * 1e15:.0f} fF, {gate_share(d):.2f} of the tone at the gate"),
         ("det_rb_l", rppd(d["gate_r"]), f"{d['gate_r'] / 1e3:.0f} kohm, 0.05 dB of gain at 7 GHz"),
+        ("det_rbt_l", rppd(d["test_r"]),
+         f"{d['test_r'] / 1e3:.0f} kohm, CX returns through {1e-3 / (2 / d['gate_r'] + 1 / d['test_r']):.1f} kohm in test mode"),
+        ("det_rsr_l", rppd(d["replica_r"]), f"{d['replica_r'] / 1e3:.0f} kohm, light on CX at 7 GHz"),
+        ("det_cfr", f"{cmim_side(d['replica_c']):.3g}",
+         f"{d['replica_c'] * 1e15:.0f} fF, {replica_tone(d):.3f} of the tone reaches the replica"),
         ("det_gw", f"{d['stage2_w']:.3g}", "weak inversion"),
         ("det_gl", f"{d['stage2_l']:.3g}", "offset cancels in the relative test"),
         *junction_params("det_g", d["stage2_w"]),
@@ -148,8 +176,10 @@ def params(lut=None):
         ("det_bw", f"{d['buffer_w']:.3g}", "weak inversion, so DET keeps its sinks saturated at ss_cold"),
         ("det_bl", f"{d['buffer_l']:.3g}", "short, for the least VGS at ss_cold"),
         *junction_params("det_b", d["buffer_w"]),
-        ("det_bsink_w", f"{buffer_sink_w:.3g}", f"{d['buffer_units']:d} uA, DET falls 3 mV/ns into its three capacitors"),
+        ("det_bsink_w", f"{buffer_sink_w:.3g}",
+         f"{d['buffer_units']:d} uA, DET settles within 5 ns on both holds while tracking"),
         *junction_params("det_bsink", buffer_sink_w),
+        ("det_cdt", f"{cmim_side(d['det_hold']):.3g}", f"{d['det_hold'] * 1e15:.0f} fF, 7 GHz ripple below 0.1 mV"),
         ("det_ct", f"{cmim_side(d['track_hold']):.3g}",
          f"{d['track_hold'] * 1e15:.0f} fF, 0.87 of a threshold step reaches the comparator"),
     ]
