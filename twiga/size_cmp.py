@@ -14,25 +14,41 @@ PMOS_AVT = 2.2e-3 * 1e-6
 RPPD_SHEET = 260.0     # ohm/sq at w=0.5u
 CMIM_AREA = 1.5e-3     # F/m2
 
+# After a comparison DET is still settling when the two-cycle auto-zero ends, and the level
+# that store 1 keeps lags DET by about the stage 1 pole plus the RC of store 1 and its reset
+# switches. The threshold moves by that lag times DET's slope, so stage 1 runs at a high
+# current into a low load and store 1 is small. The schematic lag is 0.48 ns at ss_hot
+# (runs/cmp/overdrive_ss_hot.txt), against 20.9 ns for the 24 uA stage with its 200 fF store
+# and 50 fF band capacitor (runs/cmp/overdrive_ss_hot_before.txt).
 DESIGN = {
     "bias": 1e-6,              # one VBD sink unit at tt
     "bias_units": 4,           # bias branch, always on
-    "tail_units": 24,          # each preamplifier stage
+    "first_units": 120,        # stage 1 tail, test mode only; current buys a fast stage 1
+    "next_units": 48,          # stage 2 and 3 tails
+    "reference_units": 12,     # VREF replica
     "mirror_w": 2e-6,          # PMOS mirror finger, one unit
     "mirror_l": 0.5e-6,
-    "load_drop": 0.30,         # across each preamplifier load at tt, volts
+    "first_switch_w": 24e-6,   # tail cut of stage 1, in proportion to its current
+    "next_switch_w": 8e-6,     # tail cuts of stages 2 and 3 and the replica
+    "switch_finger": 4e-6,
+    "first_drop": 0.35,        # across each stage 1 load at tt; its outputs face only the store
+    "first_reset_w": 2e-6,     # reset switches of store 1, which must follow stage 1 in the auto-zero
+    "load_drop": 0.30,         # across the stage 2 and 3 loads at tt, equal to VREF
     "slope": 1.35,             # weak-inversion slope factor of the preamplifier pairs
-    "pre_w": 40e-6,            # stage 1, its flicker noise leads the comparison noise
+    "pre_w": 80e-6,            # stage 1, its noise leads the comparison noise
     "pre_l": 0.5e-6,
+    "pre_ng": 8,               # 10 um fingers; one 40 um finger needed 0.2 V more VGS
     "next_w": 12e-6,           # stages 2 and 3
-    "next_l": 0.3e-6,
-    "store1": 200e-15,         # offset stores behind stages 1 and 2
-    "store2": 200e-15,         # offset store in front of the latch
+    "next_l": 0.13e-6,
+    "next_ng": 2,
+    "store1": 50e-15,          # offset store behind stage 1, small for the stage 1 pole
+    "store2": 100e-15,         # offset store behind stage 2
+    "store3": 100e-15,         # offset store in front of the latch
     "reference_c": 200e-15,
-    "band_c": 50e-15,          # across the stage 1 outputs
     "latch_offset": 5e-3,      # StrongARM alone, one sigma at ss_hot, inputs near 0.26 V
+    "measured_gain": 40,       # inputs to latch gates, schematic at ss_hot (runs/cmp/overdrive_ss_hot.txt)
     "gate_share1": 0.75,       # store over store plus the next stage's gates
-    "gate_share2": 0.80,       # store over store plus the latch gates
+    "gate_share2": 0.90,       # store over store plus the latch gates
     "pair_w": 6e-6,
     "pair_l": 0.6e-6,
     "tail_w": 4e-6,
@@ -45,20 +61,21 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def stage_gain(design=DESIGN, temp_c=85.0):
+def stage_gain(design=DESIGN, drop=None, temp_c=85.0):
     """Weak-inversion gain of one resistor-loaded preamplifier stage."""
-    return design["load_drop"] / (design["slope"] * thermal_voltage(temp_c))
+    drop = design["load_drop"] if drop is None else drop
+    return drop / (design["slope"] * thermal_voltage(temp_c))
 
 
 def preamp_gain(design=DESIGN, temp_c=85.0):
     """From the comparator inputs to the latch gates, with the stores' capacitive division."""
-    gain = stage_gain(design, temp_c)
-    return gain ** 3 * design["gate_share1"] ** 2 * design["gate_share2"]
+    gain = stage_gain(design, temp_c=temp_c) ** 2 * stage_gain(design, design["first_drop"], temp_c)
+    return gain * design["gate_share1"] ** 2 * design["gate_share2"]
 
 
-def latch_residual(design=DESIGN, temp_c=85.0):
-    """The latch's own offset referred to the comparator inputs."""
-    return design["latch_offset"] / preamp_gain(design, temp_c)
+def latch_residual(design=DESIGN):
+    """The latch's own offset referred to the comparator inputs, through the measured gain."""
+    return design["latch_offset"] / design["measured_gain"]
 
 
 def pair_offset(w, l):
@@ -67,11 +84,13 @@ def pair_offset(w, l):
 
 def params(lut=None):
     d = DESIGN
-    tail = d["tail_units"] * d["bias"]
-    load = d["load_drop"] / (tail / 2)
+    unit = d["bias"]
+    load = lambda units, drop=d["load_drop"]: drop / (units * unit / 2)
     rppd = lambda ohms: f"{ohms / RPPD_SHEET * 0.5e-6:.3g}"
     side = lambda farads: f"{math.sqrt(farads / CMIM_AREA):.3g}"
     mirror = lambda units: f"{units * d['mirror_w']:.3g}"
+    first, nxt, ref = d["first_units"], d["next_units"], d["reference_units"]
+    switch_fingers = lambda w: max(1, round(w / d["switch_finger"]))
     return [
         ("cmp_bsw", f"{d['bias_units'] * 1e-6:.3g}", f"{d['bias_units']:d} uA at tt"),
         ("cmp_bsng", f"{d['bias_units']:d}", "one finger a unit"),
@@ -80,25 +99,40 @@ def params(lut=None):
         ("cmp_dw", mirror(d["bias_units"]), "mirror diode"),
         ("cmp_dng", f"{d['bias_units']:d}", "one finger a unit"),
         *junction_params("cmp_d", d["bias_units"] * d["mirror_w"], d["bias_units"]),
-        ("cmp_rw", mirror(d["tail_units"] // 2), "half a tail"),
-        ("cmp_rng", f"{d['tail_units'] // 2:d}", "one finger a unit"),
-        *junction_params("cmp_r", d["tail_units"] // 2 * d["mirror_w"], d["tail_units"] // 2),
-        ("cmp_tailw", mirror(d["tail_units"]), f"{tail * 1e6:g} uA a stage at tt"),
-        ("cmp_tailng", f"{d['tail_units']:d}", "one finger a unit"),
-        *junction_params("cmp_tail", d["tail_units"] * d["mirror_w"], d["tail_units"]),
+        ("cmp_rw", mirror(ref), f"{ref * unit * 1e6:g} uA into the replica load"),
+        ("cmp_rng", f"{ref:d}", "one finger a unit"),
+        *junction_params("cmp_r", ref * d["mirror_w"], ref),
+        ("cmp_rr_l", rppd(d["load_drop"] / (ref * unit)), f"{d['load_drop'] / (ref * unit) / 1e3:.0f} kohm, the stage outputs' drop"),
+        ("cmp_t1w", mirror(first), f"{first * unit * 1e6:g} uA at tt"),
+        ("cmp_t1ng", f"{first:d}", "one finger a unit"),
+        *junction_params("cmp_t1", first * d["mirror_w"], first),
+        ("cmp_tailw", mirror(nxt), f"{nxt * unit * 1e6:g} uA a stage at tt"),
+        ("cmp_tailng", f"{nxt:d}", "one finger a unit"),
+        *junction_params("cmp_tail", nxt * d["mirror_w"], nxt),
+        ("cmp_s1w", f"{d['first_switch_w']:.3g}", "drops a few mV"),
+        ("cmp_s1ng", f"{switch_fingers(d['first_switch_w']):d}", "fingers"),
+        *junction_params("cmp_s1", d["first_switch_w"], switch_fingers(d["first_switch_w"])),
+        ("cmp_sw", f"{d['next_switch_w']:.3g}", "drops a few mV"),
+        ("cmp_sng", f"{switch_fingers(d['next_switch_w']):d}", "fingers"),
+        *junction_params("cmp_s", d["next_switch_w"], switch_fingers(d["next_switch_w"])),
         ("cmp_cref", side(d["reference_c"]), f"{d['reference_c'] * 1e15:.0f} fF"),
         ("cmp_aw", f"{d['pre_w']:.3g}", "wide, near weak inversion at half the tail"),
         ("cmp_al", f"{d['pre_l']:.3g}", f"offset {pair_offset(d['pre_w'], d['pre_l']) * 1e3:.2f} mV, stored"),
-        *junction_params("cmp_a", d["pre_w"]),
+        ("cmp_ang", f"{d['pre_ng']:d}", "fingers"),
+        *junction_params("cmp_a", d["pre_w"], d["pre_ng"]),
         ("cmp_bw", f"{d['next_w']:.3g}", "small, so the stores see little gate"),
         ("cmp_bl", f"{d['next_l']:.3g}", "noise divided by the stage 1 gain"),
-        *junction_params("cmp_b", d["next_w"]),
-        ("cmp_rl_l", rppd(load), f"{load / 1e3:.0f} kohm, gain {stage_gain(d):.1f} a stage at 85 C in weak inversion"),
-        ("cmp_cb", side(d["band_c"]), f"{d['band_c'] * 1e15:.0f} fF"),
+        ("cmp_bng", f"{d['next_ng']:d}", "fingers"),
+        *junction_params("cmp_b", d["next_w"], d["next_ng"]),
+        ("cmp_rl1_l", rppd(load(first, d["first_drop"])), f"{load(first, d['first_drop']) / 1e3:.1f} kohm, gain {stage_gain(d, d['first_drop']):.1f} at 85 C in weak inversion"),
+        ("cmp_rl_l", rppd(load(nxt)), f"{load(nxt) / 1e3:.1f} kohm, the same drop"),
         ("cmp_cc1", side(d["store1"]), f"{d['store1'] * 1e15:.0f} fF"),
+        ("cmp_z1w", f"{d['first_reset_w']:.3g}", "store 1 follows stage 1 within a few hundred ps"),
+        *junction_params("cmp_z1", d["first_reset_w"]),
         ("cmp_cc2", side(d["store2"]), f"{d['store2'] * 1e15:.0f} fF"),
+        ("cmp_cc3", side(d["store3"]), f"{d['store3'] * 1e15:.0f} fF"),
         ("cmp_pw", f"{d['pair_w']:.3g}",
-         f"latch residual {latch_residual(d) * 1e3:.3f} mV at the inputs, gain {preamp_gain(d):.0f}"),
+         f"latch residual {latch_residual(d) * 1e3:.3f} mV at the inputs; weak inversion would give a gain of {preamp_gain(d):.0f}"),
         ("cmp_pl", f"{d['pair_l']:.3g}", "gates small against the store"),
         *junction_params("cmp_p", d["pair_w"]),
         ("cmp_tw", f"{d['tail_w']:.3g}", "decides in well under a nanosecond"),
