@@ -54,12 +54,26 @@ def simulate(header, netlist, work, name, od=0.0, x2=0.0, tail=0.0, w1=3, w2=3, 
     return values["gp"] - values["gn"], values["xaz"] - LEVEL, values["xs"] - LEVEL
 
 
+def idle_current(header, netlist, work):
+    """The comparator's own supply current with TEST, AZ and CLK low, after VDD ramps up from 0."""
+    text = "\n".join([
+        "TWIGA cmp_overdrive idle", f".include {header}", f".include {netlist}",
+        "VDD vdd 0 pwl(0 0 100n {vdd})", "VDDC vddc 0 pwl(0 0 100n {vdd})",
+        "Xbias vb1 vcas vbd vdd 0 twiga_bias",
+        f"Vdet det 0 {LEVEL}", f"Vhlo hlo 0 {LEVEL}",
+        "Xcmplo det hlo 0 0 clo clon 0 vbd vddc 0 twiga_cmp",
+        ".control", "set num_threads=1", "save i(VDDC)", "tran 1n 2u 0 5n",
+        "meas tran idle avg i(VDDC) from=1.8u to=2u", ".endc", ".end", ""])
+    values = {key: float(value) for key, value in MEASURE.findall(run_deck(text, work, "idle"))}
+    return -values["idle"]
+
+
 def bench(header, netlist, work, overdrive, naz, tail):
     sim = lambda name, **kw: simulate(header, netlist, work, name, naz=naz, **kw)
     rest, _, _ = sim("rest")
     probe, _, _ = sim("probe", x2=PROBE)
     gain = (probe - rest) / PROBE
-    figures = {"gain": gain}
+    figures = {"gain": gain, "idle_ua": idle_current(header, netlist, work) * 1e6}
 
     # the residue is the shift of the decision threshold, referred to the comparator inputs
     for label, od in (("pos", overdrive), ("neg", -overdrive)):
