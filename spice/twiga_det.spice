@@ -80,9 +80,15 @@ XCDR DI VDD cap_cmim w={det_cd} l={det_cd}  $ same load as the main drain
 XGA VDD DI SA2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ drain on VDD, so it stays saturated as DI rises
 XGB DO DM SB2 VSS sg13_lv_nmos w={det_gw} l={det_gl} as={det_g_as} ad={det_g_ad} ps={det_g_ps} pd={det_g_pd}  $ DO rises with the tone
 XRDG2 SA2 SB2 VSS rppd w=0.5u l={det_rdeg2_l}  $ second-stage gain and range
-XS2A SA2 VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
-XS2B SB2 VBD VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
+XS2A SA2 VB2 VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
+XS2B SB2 VB2 VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det_s2_ad} ps={det_s2_ps} pd={det_s2_pd}
 XRL2B VDD DO VSS rppd w=0.5u l={det_rl2_l}  $ second-stage gain
+
+* DO has a load on one side only, so a change of the stage-2 sink current reaches DET about ten
+* times over. DET's own swing and the comparator tails kick VBD through the sink gates, and VBD
+* recovers over tens of ns, so the stage-2 sinks take VBD through a low-pass.
+XRB2 VBD VB2 VSS rhigh w=0.5u l={det_rb2_l}  $ far slower than any kick
+XCB2 VB2 VSS cap_cmim w={det_cb2} l={det_cb2}  $ with the sink gates
 
 * DET buffer
 XBF VDD DO DET VSS sg13_lv_nmos w={det_bw} l={det_bl} as={det_b_as} ad={det_b_ad} ps={det_b_ps} pd={det_b_pd}  $ drives the hold and comparator inputs

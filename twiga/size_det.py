@@ -12,6 +12,7 @@ CHARGE = 1.602176634e-19
 
 # kit figures at tt
 RPPD_SHEET = 260.0       # ohm/sq
+RHIGH_SHEET = 1360.0     # ohm/sq
 CMIM_AREA = 1.5e-3       # F/m2
 
 # sinks at VGS = VBD: w=1u l=2u carries 1 uA, and at l=8u (used where the OUT step
@@ -44,6 +45,8 @@ DESIGN = {
     "stage1_drop": 0.20,      # drop across each first-stage load with no tone, volts (0.24 at ss_hot)
     "stage1_gain": 4.5,       # differential out over follower difference in
     "stage2_sink_w": 8e-6,
+    "stage2_bias_r": 300e3,   # VBD to the stage-2 sink gates
+    "stage2_bias_c": 1e-12,   # on the stage-2 sink gates, beside their own 0.7 pF
     "stage2_drop": 0.40,      # 0.50 V at ss_hot, as these sinks sit at a higher drain voltage than SINK_LONG assumes
     "stage2_w": 4e-6,
     "stage2_l": 0.5e-6,
@@ -170,6 +173,10 @@ def params(lut=None):
         *junction_params("det_g", d["stage2_w"]),
         ("det_s2_w", f"{d['stage2_sink_w']:.3g}", f"{stage['current2'] * 1e6:.1f} uA"),
         *junction_params("det_s2", d["stage2_sink_w"]),
+        ("det_rb2_l", f"{resistor_length(d['stage2_bias_r'], RHIGH_SHEET, 0.5e-6):.3g}",
+         f"{d['stage2_bias_r'] / 1e3:.0f} kohm, stage-2 sinks hold their current through VBD kicks"),
+        ("det_cb2", f"{cmim_side(d['stage2_bias_c']):.3g}",
+         f"{d['stage2_bias_c'] * 1e15:.0f} fF, {d['stage2_bias_r'] * (d['stage2_bias_c'] + 0.7e-12) * 1e9:.0f} ns with the sink gates"),
         ("det_rl2_l", rppd(stage["load2"]), f"{stage['load2'] / 1e3:.0f} kohm, {d['stage2_drop']:g} V drop"),
         ("det_rdeg2_l", rppd(stage["degeneration2"]),
          f"{stage['degeneration2'] / 1e3:.0f} kohm, second-stage gain {stage['gain2']:.2f}"),

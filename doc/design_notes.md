@@ -382,3 +382,28 @@ detmc searched the threshold with one auto-zero from the operating point, so a t
 previous comparison's overdrive never showed in it. The deck now strobes a healthy code-0-sized step
 first, as the sequence does, and then runs its search with the sequencer's own waits, set from the same
 cycle counts as the RTL defaults (`tests/test_detmc.py` compares them).
+
+## The comparator's first stage held the last comparison
+
+On the short sequence every comparison after the first gets two cycles of auto-zero. The first stage of
+the old comparator settled with about 8 ns (a 24 uA tail into 25 kohm loads, a 200 fF store and a
+50 fF band capacitor), so after the 60 mV code-0 comparison it still held 3.5 mV referred to the input
+at the next hold at ss_hot, and a decision 0.1 mV above the threshold came out wrong
+(`runs/cmp/recovery_ss_hot_before.txt`, `runs/cmp/overdrive_ss_hot_before.txt`). Stage 1 now has its
+own 120 uA tail, used only in test mode, with 5.8 kohm loads, a 50 fF store and wide reset switches, so
+it lags DET by 0.38 to 0.48 ns. Stages 2 and 3 run at 48 uA with 100 fF stores. The comparator's own
+threshold shift after a 60 mV or a 5 mV decision is now at most 0.09 mV at the four corners
+(`runs/cmp/recovery_<corner>.txt`, detector of commit 1038334). The tails start at the first AZ after
+TEST rises, so that stage 1's turn-on kick leaves through the auto-zero path.
+
+What the comparator cannot remove is the difference that the threshold track-and-hold leaves between
+DET and HLO at the end of the auto-zero: 5.6 mV after a 60 mV decision with the old detector's 8 uA
+buffer, and 3.8 mV with the 20 uA buffer (`runs/cmp/recovery_ss_hot_detector_c0ad708.txt`). In the sequence itself DET moves by at most the largest judged step before a hold, and the
+det_settle bench reads HLO within 0.6 mV of DET at every hold.
+
+## The comparators' output latches rested at their midpoint
+
+With TEST low both NOR output latches of the old comparator settled at their midpoint in the operating
+point, and each drew about 26 uA through both halves. The supply current at tt was 2.3745 mA with them
+and 2.3214 mA once a small device holds OUTP low until the first AZ (`runs/cmp/idd_tt.txt`). The
+comparator now draws only its 4.8 uA bias branch with TEST low.
