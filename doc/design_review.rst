@@ -441,8 +441,10 @@ Review of revision 3
      - With one or two cycles of auto-zero, the first preamplifier stage (pole near 8 ns) still held
        about 2.3 mV of the previous comparison's overdrive, enough to move the code-1 threshold over
        its limit. detmc's only auto-zero started from rest, so it could not see this.
-     - Not built yet in this revision of the file; the comparator's faster preamplifier is in
-       work.
+     - Stage 1 of twiga_cmp has its own 120 uA tail, used only in test mode, 5.8 kohm loads and a
+       50 fF store, so it lags DET by less than 0.5 ns. After two auto-zero cycles the comparator keeps
+       at most 0.09 mV of the previous decision at its inputs at every corner
+       (``runs/cmp/recovery_<corner>.txt``). detmc strobes a healthy code-0 step before its search.
      - detmc at ss_hot over 50 samples (rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``)
    * - E3
      - high

@@ -376,6 +376,35 @@ still falling from the kick at TEST rise, when the comparators' tails start, and
 reached the main follower through RB CC and decayed with about 9.5 ns. The waits alone cannot fix this,
 so the detector and the first comparator stage were made faster (below).
 
+## A steering step reached only the main follower
+
+The OUT step of a steering move (47 to 136 mV at ss_hot) came through CC to the main follower alone,
+while the replica gate sat at VDD, so DET carried the step's decay through RB CC times the detector's
+gain. The replica gate now takes CX through a 20 kohm, 12 fF low-pass that passes the step and stops
+the tone (0.07 of it reaches the replica), so both followers see the step and the first stage rejects it
+as common mode. In test mode a third 15 kohm return joins CX outside the zero phase, and both gates are
+held at VDD in the zero phase and with TEST low, as the core was sized with. The follower drains went
+from 50 to 10 fF and the DET buffer from 8 to 20 uA, so that DET follows both holds within a few ns.
+
+A first cut also halved CC to 300 fF and doubled the stage currents. It lost about a third of the
+gain, because the extra switch capacitance at the gate took 0.86 of the tone there and the stages left
+weak inversion, and the code-1 step fell to 4.6 mV in the det_settle bench at ss_hot, too close to the
+4 mV threshold (`runs/det/det_settle_ss_hot_unfiltered.txt` has the next cut). CC went back to 600 fF
+and the stage currents to 1.8 and 3.6 uA.
+
+## The stage-2 sinks amplified every kick on VBD
+
+With the faster gain chain, DET still drifted by 61 mV in the zero phase at ss_hot and the steering
+steps read up to 7.8 mV above the four-times-longer run in det_settle
+(`runs/det/det_settle_ss_hot_unfiltered.txt`). Stage 2 has a load on the DO side only, so a change of
+its sink current reaches DO through RL2, about ten times the change of VBD. VBD moves by 0.1 to 0.2 mV
+whenever DET swings (through XSKB's gate-drain capacitance) and when the comparator tails start, and
+it recovers over tens of ns through its diode. The stage-2 sinks now take VBD through a 300 kohm rhigh
+and 1 pF, about 0.5 us with their own gates. On the extracted core at ss_hot the zero drift went to
+-3.1 mV and the code-1 step from 5.0 (`runs/testmode/extracted/stage2_on_vbd_ss_hot.txt`) to 8.2 mV
+(`runs/testmode/extracted/testmode_ss_hot.txt`).
+
+
 ## detmc's auto-zero started from rest
 
 detmc searched the threshold with one auto-zero from the operating point, so a threshold moved by the
