@@ -129,6 +129,7 @@ let step_healthy_mv = 0
 
 * One transient with a 20 ps step limit, which resolves the tone in seven points. The tone has
 * the amplitude of code 0 from the start (amp_healthy), as the tester's tone has with TEST low.
+* amp_healthy gives the code-0 step of the testmode run at ss_hot (12.1 mV against 12.0 mV).
 * The transient pauses 0.8 ns after each search strobe falls and the tone's next amplitude is
 * applied there. The first search strobe keeps the held amplitude (the zero step, CLO must stay
 * low), and the first target lies offset_mv from HLO's step there, where the threshold sat on
@@ -138,7 +139,7 @@ let step_healthy_mv = 0
 * most 0.1 mV. Each amplitude comes from a straight line in amp^2 through the zero step and the
 * last strobe (the first from the healthy step). The last strobe takes a large tone and must set
 * CLO.
-let amp_healthy = 0.0184
+let amp_healthy = 0.0398
 let amp_large = 0.06
 let sq = amp_healthy^2
 alter vamp dc = $&amp_healthy

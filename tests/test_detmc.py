@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from twiga import detmc  # noqa: E402
 
 HEADER = "trial amp_v step_mv clo chi hlo_mv\n"
-A0 = 0.0184                            # the held tone, code 0's amplitude
+A0 = 0.0398                            # the held tone, code 0's amplitude
 HEALTHY = (A0, 12.0, 1, 0, 4.3)        # the code-0 step strobed before the search
 
 

@@ -10,7 +10,10 @@ one thread. Each file says what was changed in its copy.
 | slice_420ns_ss_hot.txt | the first 420 ns with gear at 10, 15 and 20 ps and trapezoidal at 20 ps | the step limit changes nothing; trapezoidal runs 1.5 times faster and reads the code-0 step 1.4 mV higher |
 | integration_det_ss_hot.txt | the detector and bias alone with a tone on OUT, gear and trapezoidal at 10 and 2 ps | gear at the tester's step reads the tone's DET step about a tenth low; trapezoidal is within 5 % of the 2 ps reference |
 | settle_ss_hot.txt, settle_ss_cold.txt | the whole sequence with trapezoidal integration, THLO - THREF of 4.0 mV and the twelve-cycle code-0 wait, with the waves written | DET is still settling when the waits of codes 1 to 3 end, so the sequence cannot be shortened much |
-| ss_hot_alone.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` alone on the machine | the time of one run, the figure in `signoff/pending` |
+| ss_hot_alone.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` alone on the machine | the time of one run of the long sequence |
+| short_sequence_first_cut_ss_hot.txt | the short sequence with the old detector and comparators | the residual of the first cut, against the four-times-longer run |
+| slice_200ns_old_new_ss_hot.txt | the first 200 ns with the new and with the old detector and comparators | both cost about 1.5 s per ns on this machine, so the time is not in the new blocks |
+| step_20ps_ss_hot.txt | the whole short sequence at a 20 ps step limit beside the 10 ps one | 38 % less time, but every judged step reads 7 to 12 % low |
 
 Attempts at the budget:
 
