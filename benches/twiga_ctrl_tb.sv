@@ -34,17 +34,17 @@ module twiga_ctrl_tb;
     // "judged steering steps, codes 0 to 3" and "judged bank steps, units 2, 1 and 0".
     // The held zero level is held1 of the same record.
     typedef enum int {TT, SS_HOT, SS_COLD, FF_COLD} corner_t;
-    real zero_level_mv [4] = '{438.04, 282.36, 221.87, 600.58};
+    real zero_level_mv [4] = '{393.98, 235.69, 182.78, 559.06};
     real steering_mv [4][4] = '{
-        '{17.2973,  8.3832, 22.8788, 44.2269},   // tt
-        '{12.2003,  6.8281, 16.3394, 32.8047},   // ss_hot
-        '{21.5326,  8.6367, 22.9753, 50.3342},   // ss_cold
-        '{21.4926, 10.9676, 30.1219, 52.7352}};  // ff_cold
+        '{15.8955,  8.0197, 16.0482, 33.9539},   // tt
+        '{12.0062,  8.1685, 14.0846, 27.2182},   // ss_hot
+        '{19.1662,  6.2989, 10.2657, 29.2662},   // ss_cold
+        '{19.4941,  9.0632, 19.4664, 41.8325}};  // ff_cold
     real bank_mv [4][3] = '{                     // units 0, 1, 2
-        '{16.5283, 21.2932, 46.5311},
-        '{14.0681, 17.9238, 37.9404},
-        '{17.6527, 22.5301, 48.9570},
-        '{16.3234, 21.4037, 49.0595}};
+        '{14.8957, 24.1261, 38.8226},
+        '{12.4877, 19.7638, 30.9734},
+        '{15.6093, 25.0685, 41.0795},
+        '{14.8621, 24.7771, 40.9643}};
 
     // Analog model. The record fixes each judged step, and a sum of one term a line reproduces all seven:
     // code 0 adds the all-dumped level, a low S_k adds the step of the code that moves it (S2 code 1,
@@ -201,10 +201,10 @@ module twiga_ctrl_tb;
             dead_detector = 1'b1;
             run_case("dead detector", 1'b0, 2'd0);
 
-            // segment 0 four times too strong: code 3's step (131 to 211 mV) is above THHI
+            // segment 0 five times too strong: code 3's step (136 to 209 mV) is above THHI
             healthy();
-            segment0_scale = 4.0;
-            run_case("segment 0 step x4", 1'b0, 2'd3);
+            segment0_scale = 5.0;
+            run_case("segment 0 step x5", 1'b0, 2'd3);
         end
 
         $display("checks = %0d", checks);

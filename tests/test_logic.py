@@ -151,8 +151,8 @@ def test_bench_passes_the_rtl(tmp_path):
 def test_bench_catches_an_ignored_high_comparator(tmp_path):
     rtl = patched(tmp_path, "ignored_high_comparator")
     output = run_bench(logic.BENCH, rtl, tmp_path)
-    assert logic.read_bench(output) == 8  # PASS and FAIL_CODE of the x4 case at each corner
-    assert "tt segment 0 step x4: PASS is 1, expected 0" in output
+    assert logic.read_bench(output) == 8  # PASS and FAIL_CODE of the x5 case at each corner
+    assert "tt segment 0 step x5: PASS is 1, expected 0" in output
 
 
 def test_reset_passes_the_rtl(tmp_path):
