@@ -432,8 +432,10 @@ Review of revision 3
      - The OUT step of a steering move (47 to 136 mV at ss_hot) reached only the main follower, through
        CC, and decayed with RB CC (about 9.5 ns) times a detector gain of about 10. DET needed 80 to
        240 ns to come within 0.1 mV, far longer than a short sequence gives.
-     - Not built yet in this revision of the file; the detector's common-mode step and
-       faster gain chain are in work.
+     - The replica gate takes CX through a low-pass, so the step reaches both followers as common
+       mode. The follower drains are 10 fF, the DET buffer runs at 20 uA, and the stage-2 sinks take VBD
+       through a 0.5 us low-pass, because stage 2 turned every kick on VBD into ten times as much at DET.
+       The residual still misses 0.1 of the smallest judged step (pending row ``settle-residual``).
      - testmode at every corner, and ``make residual`` (``runs/testmode/residual.md``), which compares
        every strobe with a run whose waits are four times longer
    * - E2
@@ -450,8 +452,9 @@ Review of revision 3
      - high
      - At 0.76 s per ns of sequence, six testmode runs of a 0.69 us deck would nearly fill 100
        CPU-minutes, and drawing the bias and comparators as netlisted would double the device count.
-     - The sequence is at most 0.8 us, XSPICE's step control is relaxed (``xtrtol``), and CI's figures
-       are measured. The drawn bias and comparators are not built yet.
+     - The sequence is 0.676 us from TEST to DONE and XSPICE's step control is relaxed (``xtrtol``).
+       On this machine a run still takes about 17 minutes alone at ss_hot, over the 11-minute budget
+       (pending row ``testmode-time``). The drawn bias and comparators are not built yet.
      - ``runs/testmode/time/``, ``time make check`` and the two-core CI run (``runs/ci/``)
    * - E4
      - medium

@@ -63,16 +63,17 @@ clean clone at commit 4009a1b, which ran its 50 mismatch samples at ss_hot with 
 | Routing and DRC violations of the routed sequencer | 0 | 0 | | | |
 | Worst setup or hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 0.33 (slow), 0.08 (fast) | | | |
 
-The test passes at every corner. Its first comparison (code 0) waits twelve cycles after the zero phase,
-and the smallest judged step is 6.8 mV (ss_hot, code 1). Over 50 seeds at ss_hot the comparison's
-effective threshold is 3.12 mV with a sigma of 0.17 mV from mismatch and about 0.23 mV from the noise
-estimate, against 4.9 mV for the first cut's bare StrongARM. The upper detmc limit is the smallest
-judged step less 1 mV. The tester integrates with the trapezoidal rule (doc/design_notes.md).
+The test passes at every corner. The sequencer's waits are START 6, TRACK 3, ZERO_WAIT 4, WAIT 3,
+TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 676 ns after TEST. The smallest judged step
+is 6.3 mV (ss_cold, code 1), and the upper detmc limit is that step less 1 mV. The tester integrates
+with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
-steering line, a stuck bank line, a dead bias and a dead detector. An open load cascode of segment 2
-escapes: it shrinks the code-1 step to 4.4 mV, which is still above the threshold. That case runs on
-the schematic core, because the fault is a patch to the core's netlist.
+steering line, a stuck bank line and, with the faster detector, the open load cascode of segment 2,
+whose code-1 step falls to 2.1 mV against 9.1 mV on the fault-free schematic core (that case runs on
+the schematic core, because the fault is a patch to the core's netlist). The dead-bias run stopped at
+491 ns when ngspice could not find a time step in the mixer-load fixture, so that fault has no result
+and stays in `signoff/pending`.
 
 The drawn core passes the kit's DRC and LVS (`signoff run signoff/twiga_core.toml`), and its own row,
 the core's voltage gain OUT/G at 7 GHz at the top code, is at least 3.3 dB at every corner. Its
@@ -81,9 +82,7 @@ extracted wiring is 23.4 fF on OUT (budget 25 fF) and 16.6 fF on G (budget 15 fF
 is simulated as a device of its own (doc/design_notes.md). The layout is shown in
 `doc/twiga_core_layout.png`.
 
-A testmode run takes 21.8 minutes at ss_hot on one thread on the extracted core, alone on the machine and
-about as long with other runs sharing the cores, over the plan's 15 minutes (`runs/testmode/time/`). The crossings of the ranges
-are recorded in `runs/crossings/`. One test-only bank state at ff_hot_wcs gives mu of 0.973 there, and
+The crossings of the ranges are recorded in `runs/crossings/`. One test-only bank state at ff_hot_wcs gives mu of 0.973 there, and
 detmc decides at all six crossings.
 
 The model rows come from `make model` (`runs/model/summary.txt`), which runs the model bench at the
@@ -108,6 +107,21 @@ Rows and parts still open are listed in `signoff/pending` with their reasons and
 `build/signoff/twiga/spec/` and `build/signoff/twiga_core/spec/` tables), the model's records under
 `runs/model/`, and the test-mode records named above. Each figure there names its run and whether it
 comes from the extracted core, the schematic or the model.
+
+## Test-path budgets
+
+| Budget | Limit | Measured | Run |
+|---|---|---|---|
+| TEST high to DONE | at most 0.8 us | 0.676 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 691 ns, TEST at 15 ns) |
+| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 21.6 minutes with three other runs beside it, about 17 alone | `runs/testmode/time/step_20ps_ss_hot.txt`, `slice_200ns_old_new_ss_hot.txt` |
+| A detmc sample at ss_hot | at most 45 s | 5.2 minutes with nine other runs beside it | `runs/detmc/sample_time_ss_hot.txt` |
+| `time make check` | at most 120 CPU-minutes | CHECK_CPU | `runs/ci/` |
+| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | CI_TWO | `runs/ci/` |
+
+This machine runs the testmode deck of the earlier records about 2.5 times slower than the machine
+that made them, and the new detector and comparators cost no more per ns than the old ones, so the
+short sequence alone did not bring the runs within their budgets. The missed budgets are in
+`signoff/pending` with their attempts.
 
 ## Commands
 

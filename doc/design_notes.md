@@ -436,3 +436,22 @@ With TEST low both NOR output latches of the old comparator settled at their mid
 point, and each drew about 26 uA through both halves. The supply current at tt was 2.3745 mA with them
 and 2.3214 mA once a small device holds OUTP low until the first AZ (`runs/cmp/idd_tt.txt`). The
 comparator now draws only its 4.8 uA bias branch with TEST low.
+
+## ngspice found no time step in the mixer-load fixture
+
+Three transients of the tester deck stopped with "Timestep too small" at a step of 1e-23 s, each time
+on a node of the mixer-load fixture (its rhigh bias resistor or the branch of its gate source): a
+testmode run of the detector's first cut at 50 ns, a clock edge (`runs/testmode/extracted/stall_50ns_ss_hot.txt`),
+a 200 ns slice of the old detector with the new comparator at the same edge (not kept), and the coverage
+run with the bias block's supply open at 491 ns (`runs/testmode/coverage_dead_bias_ss_hot.txt`). Copies of the first run
+with gear integration or without KLU went past that edge (they were stopped by hand later), and the
+circuits of this commit run through at all four corners. We have not found the cause yet, so the dead-bias fault has no result and is
+listed in `signoff/pending`.
+
+## The oversized-step case stayed below THHI
+
+The logic bench's case of a segment-0 step four times too large expects the high comparison to fail
+code 3. With the judged steps of the new detector, four times the code-3 step is 109 mV at ss_hot and
+117 mV at ss_cold, below the bench's 120 mV THHI, so the case passed and the bench counted four
+failures. The case now takes five times the step (136 to 209 mV over the corners), which keeps what it
+checks (`runs/logic/tt.txt`).
