@@ -2,12 +2,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from twiga.model import ModelError, run_deck
+from twiga.model import run_deck, run_under_signoff
 
 REPO = Path(__file__).resolve().parent.parent
 STIMULUS = REPO / "benches" / "cmp_overdrive.spice"
@@ -98,20 +97,7 @@ def main(argv=None):
     parser.add_argument("--tail", type=float, default=10e-3,
                         help="DET's tail a nanosecond after TRK rises, volts (6 mV left at the end of the auto-zero)")
     args = parser.parse_args(argv)
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"error: not run by signoff: {', '.join(missing)} unset", file=sys.stderr)
-        return 2
-    try:
-        figures = bench(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        Path(os.environ["SIGNOFF_DIR"]) / "runs", args.overdrive, args.naz, args.tail)
-    except (ModelError, KeyError, ZeroDivisionError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return run_under_signoff(bench, args.overdrive, args.naz, args.tail)
 
 
 if __name__ == "__main__":

@@ -5,12 +5,11 @@ corrupted its heap after a few transients (munmap_chunk, corrupted size).
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from twiga.model import ModelError, run_deck
+from twiga.model import run_deck, run_under_signoff
 
 REPO = Path(__file__).resolve().parent.parent
 STIMULUS = REPO / "benches" / "cmp_recovery.spice"
@@ -166,20 +165,7 @@ def main(argv=None):
     parser.add_argument("--zero-wait", type=int, default=4, choices=(2, 3, 4),
                         help="cycles from the first step to the reading that judges the start-up")
     args = parser.parse_args(argv)
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"error: not run by signoff: {', '.join(missing)} unset", file=sys.stderr)
-        return 2
-    try:
-        figures = bench(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        Path(os.environ["SIGNOFF_DIR"]) / "runs", args.naz, args.zero_wait)
-    except (ModelError, KeyError, ZeroDivisionError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return run_under_signoff(bench, args.naz, args.zero_wait)
 
 
 if __name__ == "__main__":

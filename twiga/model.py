@@ -69,6 +69,24 @@ def run_deck(text, run_dir, name):
     return log
 
 
+def run_under_signoff(bench, *args):
+    """Runs bench(header, netlist, run_dir, *args) in the environment that signoff sets and prints its figures."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"error: not run by signoff: {', '.join(missing)} unset", file=sys.stderr)
+        return 2
+    try:
+        figures = bench(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                        Path(os.environ["SIGNOFF_DIR"]) / "runs", *args)
+    except (ModelError, KeyError, ZeroDivisionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
 def echoed(log, names, where):
     """Values printed as 'name = number'; a missing or non-finite one fails."""
     values = {}

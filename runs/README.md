@@ -13,12 +13,20 @@ schematic.
 | testmode/attempt2_summary.txt | the same, second round | ss_hot missed seq_pass by 15 uV at code 1, because the zero switch passed only half the tone |
 | testmode/attempt3_summary.txt | the same, third round | ss_hot missed seq_pass at code 1 again: the steering step alone was 3.4 mV against 3.5 mV on HLO |
 | testmode/testmode_stuck_ss_hot.txt | `make testmode TESTMODE=testmode_stuck CORNER=slow` | steering line S0 stuck high must give seq_pass 0 |
-| testmode/extracted/testmode_*.txt | `signoff sim signoff/twiga.toml testmode --corner C` | the test on the extracted core with the twelve-cycle code-0 wait, THLO - THREF of 4.0 mV and trapezoidal integration; seq_pass met at the four corners |
+| testmode/extracted/testmode_*.txt | `make residual` (its `signoff sim signoff/twiga.toml testmode --corner tt,ss_hot,ss_cold,ff_cold -j 4`) | the short sequence on the extracted core with the faster detector and comparators; seq_pass met at the four corners, and the judged steps that the logic bench and the detmc limit take |
 | testmode/extracted/before_zero_wait_*.txt | the same (and `testmode_stuck`, `testmode_bank` at ss_hot), with the five-cycle code-0 wait, THLO - THREF of 2.5 mV and gear integration | seq_pass missed at ss_hot at code 0, where DET had not risen yet |
 | testmode/time/ | hand-run copies of the testmode deck, described in each file | where the time of a testmode run goes, the integration methods compared, and DET's settling in each wait |
 | testmode/extracted/attempt_before_klu.txt | the same, before KLU and before the detector change | ff_cold passed in 2690 s; ss_hot ran past 50 minutes |
 | testmode/coverage*.{md,txt} | `make coverage` | the fault list at ss_hot on the circuit of this commit: the extracted core, and the schematic core for the open segment with its own fault-free run; the open segment escapes |
 | testmode/sequence_rounds.txt | the rounds of the new sequence | the sequence on the schematic core with the first detector's sinks held biased |
+| testmode/extracted/stage2_on_vbd_ss_hot.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` | the faster detector before its stage-2 sinks were filtered: code-1 step 5.0 mV |
+| testmode/extracted/stall_50ns_ss_hot.txt | the same, on the detector's first cut | ngspice found no time step in the mixer-load fixture at 50 ns |
+| testmode/residual/, testmode/residual.md | `make residual` | the judged steps of the short sequence against runs with every phase four times longer |
+| det/det_settle_ss_hot_before.txt | `signoff sim benches/blocks.toml det_settle --corner ss_hot` | the detector of commit 716dfc1 on the short sequence with OUT driven from recorded levels: residuals up to 101 mV |
+| det/det_settle_<corner>_unfiltered.txt | the same at ss_hot and ss_cold | the common-mode replica with the stage-2 sinks still on VBD: residuals up to 7.8 mV |
+| cmp/recovery_ss_hot_detector_c0ad708.txt | `signoff sim benches/blocks.toml cmp_recovery --corner ss_hot --schematic` | the new comparator beside the 20 uA DET buffer: 3.8 mV left between DET and HLO after a 60 mV decision, 0.15 mV of the comparator's own |
+| detmc/sample_time_ss_hot.txt | a hand-run copy of one detmc sample | 5.2 minutes a sample, and the same cost with the old comparator |
+| logic/tt.txt | `make logic` | the sequencer bench with the new levels, the reset test and the routed flow |
 | detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 50 -j 3` | the effective low threshold over 50 fixed seeds, all decided, with each sample's figures |
 | crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges; its detmc lines are from the earlier search |
 | crossings/detmc.txt | `signoff sim benches/crossings.toml detmc --corner` (the six crossings) | detmc with the bisection search, decided at every crossing |
