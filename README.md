@@ -69,7 +69,7 @@ is 6.3 mV (ss_cold, code 1), and the upper detmc limit is that step less 1 mV. T
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
-steering line, a stuck bank line and, with the faster detector, the open load cascode of segment 2,
+steering line, a stuck bank line, a dead DET buffer and, with the faster detector, the open load cascode of segment 2,
 whose code-1 step falls to 2.1 mV against 9.1 mV on the fault-free schematic core (that case runs on
 the schematic core, because the fault is a patch to the core's netlist). The dead-bias run stopped at
 491 ns when ngspice could not find a time step in the mixer-load fixture, so that fault has no result
@@ -82,7 +82,7 @@ extracted wiring is 23.4 fF on OUT (budget 25 fF) and 16.6 fF on G (budget 15 fF
 is simulated as a device of its own (doc/design_notes.md). The layout is shown in
 `doc/twiga_core_layout.png`.
 
-The crossings of the ranges are recorded in `runs/crossings/`. One test-only bank state at ff_hot_wcs gives mu of 0.973 there, and
+The crossings of the ranges are recorded in `runs/crossings/`. One test-only bank state at ff_hot_wcs gives mu of 0.980 there, and
 detmc decides at all six crossings.
 
 The model rows come from `make model` (`runs/model/summary.txt`), which runs the model bench at the

@@ -1,7 +1,7 @@
 # Crossings
 
 `summary.txt` is what `signoff sim benches/crossings.toml rf noise stab startup idd detmc --corner
-ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs -j 2` printed on the circuits of
+ss_cold_hv,ff_hot_lv,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs -j 4` printed on the circuits of
 this commit, the command that `make crossings` runs. twiga_core is the extracted layout, every other
 block its schematic.
 
@@ -15,11 +15,11 @@ block its schematic.
 | ff_hot_wcs | ff | 1.08 | 85 | wcs |
 
 The rows gain_top_typ and nf_typ hold at the typical corner alone, so their "missed" lines here judge
-nothing. Two blocks miss at a crossing, and both are listed in `signoff/pending`:
+nothing. One block misses at a crossing, and it is listed in `signoff/pending`:
 
-- stab at ff_hot_wcs gives mu of 0.973 in the test-only state S = 000, B = 100 (bank unit 2 alone at
-  the top steering code). Every normal-mode code keeps mu at 1.278 or more there, and ff_cold_wcs gives
-  1.001 in the same state.
-- detmc at ff_cold_wcs did not decide: the amplitude changes between strobes stopped reaching DET after
-  the third trial, so the search ran out of strobes and its measures failed. The other five crossings
-  decided.
+- stab at ff_hot_wcs gives mu of 0.980 in the test-only state S = 000, B = 100 (bank unit 2 alone at
+  the top steering code). Every normal-mode code keeps mu at 1.263 or more there.
+
+detmc decides at all six crossings, with the healthy code-0 step before its search. Its nominal upper
+figure (threshold plus 3 sigma of noise) is 5.30 to 5.86 mV, above the 5.3 mV limit of the
+`detmc_thr_below_step` row at every crossing but ss_hot_bcs (5.298 mV), which is in `signoff/pending`.
