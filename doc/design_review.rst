@@ -398,7 +398,8 @@ visit). Every row held at every corner, but with little margin where it matters.
      - rf, noise and stab at the four corners and the crossings, once the re-sized stage exists
    * - G3
      - medium
-     - mu is 0.973 at the ff_hot_wcs crossing in the test-only state S = 000, B = 100.
+     - mu is 0.973 at the ff_hot_wcs crossing in the test-only state S = 000, B = 100 (0.980 with the
+       faster detector).
      - Not built yet. It is listed in ``signoff/pending`` as ``crossing-stab-bank``.
      - ``make crossings`` with the stab bench (``runs/crossings/summary.txt``)
    * - G4

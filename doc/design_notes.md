@@ -455,3 +455,13 @@ code 3. With the judged steps of the new detector, four times the code-3 step is
 117 mV at ss_cold, below the bench's 120 mV THHI, so the case passed and the bench counted four
 failures. The case now takes five times the step (136 to 209 mV over the corners), which keeps what it
 checks (`runs/logic/tt.txt`).
+
+## The faster comparator is noisier
+
+Stage 1 of the comparator now settles in under 0.5 ns, but its gain to the latch fell from about 75 to
+40, and detmc's noise estimate (a `.noise` run of the first stage and kT/C of the hold) rose from about
+0.23 to 0.5 mV. Its nominal threshold at the crossings is 3.7 to 4.3 mV, so the threshold plus three
+sigma of noise is 5.30 to 5.86 mV (`runs/crossings/summary.txt`). With the smallest judged step now
+6.30 mV at ss_cold, the row `detmc_thr_below_step` has a limit of 5.3 mV, and over 50 samples it is
+missed. A first stage with the new speed and the old noise needs more input-pair area or current and is
+not built yet, so the row is listed in `signoff/pending`.
