@@ -448,6 +448,7 @@ Review of revision 3
        50 fF store, so it lags DET by less than 0.5 ns. After two auto-zero cycles the comparator keeps
        at most 0.09 mV of the previous decision at its inputs at every corner
        (``runs/cmp/recovery_<corner>.txt``). detmc strobes a healthy code-0 step before its search.
+       The faster stage is noisier, so ``detmc_thr_below_step`` is missed and listed in ``signoff/pending``.
      - detmc at ss_hot over 50 samples (rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``)
    * - E3
      - high
