@@ -67,6 +67,9 @@ The test passes at every corner. The sequencer's waits are START 6, TRACK 3, ZER
 TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 676 ns after TEST. The smallest judged step
 is 6.3 mV (ss_cold, code 1), and the upper detmc limit is that step less 1 mV. The tester integrates
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
+Against a run with every phase four times longer at ss_cold, the steering steps of codes 2 and 3 read
+10.6 and 15.9 mV low and the bank steps about 1 mV low (`runs/testmode/residual.md`), so DET is still
+settling at the steering strobes, and the residual stays in `signoff/pending`.
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
 steering line, a stuck bank line, a dead DET buffer and, with the faster detector, the open load cascode of segment 2,
