@@ -29,39 +29,40 @@ A production test mode checks the four settings and each bank unit from DC pins 
 
 ## Results
 
-The figures below come from `signoff sim signoff/twiga.toml BENCH --corner C` runs on the circuits of
-this commit, with twiga_core as its extracted layout and every other block as its schematic (hand-written
-netlists with junction areas). The runs are recorded under `runs/testmode/extracted/`,
-`runs/testmode/coverage_*` (ss_hot and the two stuck lines) and `runs/detmc/`; the short benches were run with `signoff sim signoff/twiga.toml rf noise stab startup idd
---corner tt,ss_hot,ss_cold,ff_cold`. The yield row comes from the whole `signoff run` of `.ci/run` on a
-clean clone at commit 4009a1b, which ran its 50 mismatch samples at ss_hot with the extracted core.
+The figures below come from the whole `signoff run` of `.ci/run` on a clean clone at commit a60801d
+(`runs/ci/clean_clone_6cores.txt`), with twiga_core as its extracted layout and every other block as its
+schematic (hand-written netlists with junction areas). The test-mode runs are recorded under
+`runs/testmode/extracted/`, `runs/testmode/coverage_*` and `runs/detmc/`.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 7 GHz, top setting (dB) | at least 13 at tt, 10 | 13.22 | 12.33 | 11.57 | 13.59 |
-| NF at 7 GHz, top setting (dB) | at most 5 (3.5 at tt, stretch) | 3.46 | 4.18 | 3.66 | 3.03 |
-| S11, top setting, 6.75 to 7.25 GHz (dB) | at most -8 | -13.57 | -12.55 | -12.27 | -13.42 |
-| S11, other settings (dB) | at most -6 | -10.36 | -10.11 | -9.96 | -10.65 |
-| Smallest gain step (dB) | at least 2.25 | 2.99 | 2.95 | 2.67 | 2.97 |
+| Gain at 7 GHz, top setting (dB) | at least 13 at tt, 10 | 13.21 | 12.31 | 11.55 | 13.57 |
+| NF at 7 GHz, top setting (dB) | at most 5 (3.5 at tt, stretch) | 3.45 | 4.17 | 3.66 | 3.02 |
+| S11, top setting, 6.75 to 7.25 GHz (dB) | at most -8 | -13.55 | -12.56 | -12.27 | -13.15 |
+| S11, other settings (dB) | at most -6 | -10.40 | -10.16 | -10.00 | -10.68 |
+| Smallest gain step (dB) | at least 2.25 | 3.01 | 2.94 | 2.70 | 3.02 |
 | Largest gain step (dB) | at most 3.75 | 3.18 | 3.12 | 3.18 | 3.14 |
-| Least mu, 0.05 to 30 GHz, codes and test bank states | at least 1 | 1.06 | 1.05 | 1.13 | 1.13 |
-| Detector difference between adjacent settings (mV) | at least 5 | 16.5 | 12.0 | 17.5 | 19.8 |
+| Least mu, 0.05 to 30 GHz, codes and test bank states | at least 1 | 1.07 | 1.05 | 1.13 | 1.14 |
+| Detector difference between adjacent settings (mV) | at least 5 | 14.5 | 10.7 | 14.3 | 17.9 |
 | Test sequencer passes | 1 | 1 | 1 | 1 | 1 |
-| Smallest judged step (mV) | | 8.4 | 6.8 | 8.6 | 11.0 |
+| Smallest judged step (mV, `runs/testmode/extracted/`) | | 8.0 | 8.2 | 6.3 | 9.1 |
 | Start-up time after the supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Core current after start-up (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 |
-| Supply current, TEST low (mA) | at most 5.5 at tt | 2.37 |  |  |  |
+| Supply current, TEST low (mA) | at most 5.5 at tt | 2.35 |  |  |  |
 | Share of 50 mismatch samples meeting the gain and NF rows | at least 0.95 at ss_hot | | 1.00 | | |
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
 | Test fails with B0 stuck low (project row) | 0 | | 0 | | |
-| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 1.62 | | |
-| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.8 | | 4.07 | | |
+| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 2.01 | | |
+| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.3 | | 6.64 (missed, pending) | | |
 | Model against transistors, top-setting gain at 7 GHz (dB, model bench) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 |
-| Input 1 dB compression, lowest setting, from the model (dBm, stretch) | at least -15 | -8.6 | -8.6 | -10.1 | -9.7 |
+| Input 1 dB compression, lowest setting, from the model (dBm, stretch) | at least -15 | -8.5 | -8.6 | -10.1 | -9.6 |
 | Sequencer bench failures (RTL in Icarus) | 0 | 0 | | | |
 | Unknown outputs after reset, TEST high and low (RTL in Icarus) | 0 | 0 | | | |
 | Routing and DRC violations of the routed sequencer | 0 | 0 | | | |
-| Worst setup or hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 0.33 (slow), 0.08 (fast) | | | |
+| Worst setup or hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 0.37 (slow), 0.10 (fast) | | | |
+
+The supply current with TEST low is 2.35 mA at tt, down from 2.37 mA. The DET buffer draws 12 uA
+more, and the comparators' output latches no longer rest at their midpoint, which saved 53 uA.
 
 The test passes at every corner. The sequencer's waits are START 6, TRACK 3, ZERO_WAIT 4, WAIT 3,
 TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 676 ns after TEST. The smallest judged step
@@ -118,8 +119,8 @@ comes from the extracted core, the schematic or the model.
 | TEST high to DONE | at most 0.8 us | 0.676 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 691 ns, TEST at 15 ns) |
 | A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 21.6 minutes with three other runs beside it, about 17 alone | `runs/testmode/time/step_20ps_ss_hot.txt`, `slice_200ns_old_new_ss_hot.txt` |
 | A detmc sample at ss_hot | at most 45 s | 5.2 minutes with nine other runs beside it | `runs/detmc/sample_time_ss_hot.txt` |
-| `time make check` | at most 120 CPU-minutes | CHECK_CPU | `runs/ci/` |
-| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | CI_TWO | `runs/ci/` |
+| `time make check` | at most 120 CPU-minutes | 202 CPU-minutes for the whole `.ci/run` | `runs/ci/clean_clone_6cores.txt` |
+| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | not run; at least 101 minutes from its CPU time, and 36.8 minutes on six cores | `runs/ci/README.md` |
 
 This machine runs the testmode deck of the earlier records about 2.5 times slower than the machine
 that made them, and the new detector and comparators cost no more per ns than the old ones, so the
@@ -189,6 +190,8 @@ The project needs `signoff`, which is installed on the build machine and judges 
 specification at the four corners (tt, ss_hot, ss_cold, ff_cold). Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 The locked limits are copied in `signoff/twiga.limits.toml` and must not be edited.
+In the last CI run twiga_core is SIGNOFF PASS and twiga is SIGNOFF OPEN: every locked row is met, and
+the one failing item is the project row `detmc_thr_below_step` (`runs/ci/clean_clone_6cores.txt`).
 
 Other tools used: ngspice 45, Icarus Verilog 13 with its libvvp (for d_cosim and the sequencer's
 benches), Yosys, KLayout (for the kit's PCells), OpenROAD-flow-scripts under `$FLOW_HOME` (for the
