@@ -74,38 +74,42 @@ block with no layout, which in twiga.toml is every block but the core.
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Voltage gain at 7 GHz, top setting, typical (dB) | at least 13 at tt | 13.22 |  |  |  | extracted core | 1 | met on the schematic |
-| Voltage gain at 7 GHz, top setting (dB) | at least 10 | 13.22 | 12.33 | 11.57 | 13.59 | extracted core | 1 | met on the schematic |
-| NF at 7 GHz, top setting, from .noise (dB) | at most 5 | 3.46 | 4.18 | 3.66 | 3.03 | extracted core | 1 | met on the schematic |
-| NF at 7 GHz, top setting, typical (stretch) (dB) | at most 3.5 at tt | 3.46 |  |  |  | extracted core | 1 | met on the schematic (stretch) |
-| S11 from 6.75 to 7.25 GHz, top setting (dB) | at most -8 | -13.57 | -12.55 | -12.27 | -13.42 | extracted core | 1 | met on the schematic |
-| S11 from 6.75 to 7.25 GHz, the three other settings (dB) | at most -6 | -10.36 | -10.11 | -9.96 | -10.65 | extracted core | 1 | met on the schematic |
-| Smallest gain step between adjacent settings (dB) | at least 2.25 | 2.99 | 2.95 | 2.67 | 2.97 | extracted core | 1 | met on the schematic |
+| Voltage gain at 7 GHz, top setting, typical (dB) | at least 13 at tt | 13.21 |  |  |  | extracted core | 1 | met on the schematic |
+| Voltage gain at 7 GHz, top setting (dB) | at least 10 | 13.21 | 12.31 | 11.55 | 13.57 | extracted core | 1 | met on the schematic |
+| NF at 7 GHz, top setting, from .noise (dB) | at most 5 | 3.45 | 4.17 | 3.66 | 3.02 | extracted core | 1 | met on the schematic |
+| NF at 7 GHz, top setting, typical (stretch) (dB) | at most 3.5 at tt | 3.45 |  |  |  | extracted core | 1 | met on the schematic (stretch) |
+| S11 from 6.75 to 7.25 GHz, top setting (dB) | at most -8 | -13.55 | -12.56 | -12.27 | -13.15 | extracted core | 1 | met on the schematic |
+| S11 from 6.75 to 7.25 GHz, the three other settings (dB) | at most -6 | -10.40 | -10.15 | -10.00 | -10.68 | extracted core | 1 | met on the schematic |
+| Smallest gain step between adjacent settings (dB) | at least 2.25 | 3.01 | 2.94 | 2.70 | 3.02 | extracted core | 1 | met on the schematic |
 | Largest gain step between adjacent settings (dB) | at most 3.75 | 3.18 | 3.12 | 3.18 | 3.14 | extracted core | 1 | met on the schematic |
-| Smallest detector difference between adjacent settings, -25 dBm tone (mV) | at least 5 | 16.47 | 11.96 | 17.47 | 19.83 | extracted core | 1 | met on the schematic |
+| Smallest detector difference between adjacent settings, -25 dBm tone (mV) | at least 5 | 14.49 | 10.74 | 14.34 | 17.92 | extracted core | 1 | met on the schematic |
 | Test sequencer passes (1) on the whole circuit | at least 1 | 1 | 1 | 1 | 1 | extracted core | 1 | met on the schematic |
 | Share of mismatch samples meeting gain_top and nf at ss_hot | at least 0.95 at ss_hot |  | 1 |  |  | extracted core | 1 | met on the schematic |
-| Supply current with TEST low (mA) | at most 5.5 at tt | 2.37 |  |  |  | extracted core | 1 | met on the schematic |
-| Least stability factor mu, 0.05 to 30 GHz, every setting | at least 1 | 1.06 | 1.05 | 1.13 | 1.13 | extracted core | 1 | met on the schematic |
+| Supply current with TEST low (mA) | at most 5.5 at tt | 2.35 |  |  |  | extracted core | 1 | met on the schematic |
+| Least stability factor mu, 0.05 to 30 GHz, every setting | at least 1 | 1.07 | 1.05 | 1.13 | 1.14 | extracted core | 1 | met on the schematic |
 | Bias start-up time after the supply ramp (us) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | extracted core | 1 | met on the schematic |
 | Core current at the end of the start-up run (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 | extracted core | 1 | met on the schematic |
 | Model against transistors, top-setting gain at 7 GHz (dB) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 | model | 1 | met on the schematic |
-| Input 1 dB compression, lowest setting, from the model (stretch) (dBm) | at least -15 | -8.56 | -8.58 | -10.14 | -9.65 | model | 1 | met on the schematic (stretch) |
+| Input 1 dB compression, lowest setting, from the model (stretch) (dBm) | at least -15 | -8.55 | -8.56 | -10.14 | -9.63 | model | 1 | met on the schematic (stretch) |
 | Self-checking sequencer bench, failures | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
 | Icarus reset test, unknown outputs | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
 | Routed sequencer, DRC and routing violations | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
-| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 at tt | 0.33 |  |  |  | RTL | 1 | met |
-| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.08 |  |  |  | RTL | 1 | met |
+| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 at tt | 0.37 |  |  |  | RTL | 1 | met |
+| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.10 |  |  |  | RTL | 1 | met |
 | Test sequencer fails (0) with steering line S0 stuck high | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
 | Test sequencer fails (0) with bank line B0 stuck low | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
-| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 1.62 |  |  | schematic | 1 | met on the schematic |
-| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.8 at ss_hot |  | 4.07 |  |  | schematic | 1 | met on the schematic |
-| Core voltage gain OUT/G at 7 GHz, top code, RD and mixer load, extracted core (dB) | at least 3 | 5.06 | 4.12 | 3.23 | 5.37 | extracted core | 2 | met |
+| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 2.01 |  |  | schematic | 1 | met on the schematic |
+| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.3 at ss_hot |  | 6.64 |  |  | schematic | 1 | missed on the schematic |
+| Core voltage gain OUT/G at 7 GHz, top code, RD and mixer load, extracted core (dB) | at least 3 | 5.03 | 4.09 | 3.21 | 5.35 | extracted core | 2 | met |
 
 Runs:
 
-1. `signoff run signoff/twiga.toml` of 2026-12-24 14:41 UTC on commit 4009a1b, verdict PASS, in /tmp/twiga-ci/build/signoff/twiga.
-2. `signoff run signoff/twiga_core.toml` of 2026-12-24 14:41 UTC on commit 4009a1b, verdict PASS, in /tmp/twiga-ci/build/signoff/twiga_core.
+1. `signoff run signoff/twiga.toml` of 2026-12-25 03:04 UTC on commit b291604, verdict OPEN, in /work/ci/run.sLJQ/twiga/build/signoff/twiga.
+2. `signoff run signoff/twiga_core.toml` of 2026-12-25 03:04 UTC on commit b291604, verdict PASS, in /work/ci/run.sLJQ/twiga/build/signoff/twiga_core.
+
+Rows that are not met or were not run, with the reasons from `signoff/pending`:
+
+- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 6.64 mV (mean plus 3 sigma over 50 samples at ss_hot, runs/detmc/ss_hot_50.txt) against 5.3 mV: the faster comparator's noise estimate is about 0.5 mV against 0.23 mV before, because stage 1's gain to the latch fell from 75 to 40, and the sample spread of the upper figure is 0.39 mV; the limit itself fell from 5.8 mV, because the smallest judged step is now 6.30 mV (ss_cold, code 1); a first stage with the new speed and the old noise is not built yet.
 
 ## Model per setting
 
@@ -135,30 +139,30 @@ model (`make model`, records in `runs/model/`). The records are all recorded in 
 
 Each corner's testmode run on the extracted core logs DET, HLO and HHI at every strobe. Strobes 1 to 4
 are codes 0 to 3, and strobes 5 to 7 are the bank units. The judged step is the step from the held
-level that the comparators see. Records in `runs/testmode/extracted/`, from `signoff sim signoff/twiga.toml testmode --corner C`, all recorded in commit 4d02152 of 2026-12-24.
+level that the comparators see. Records in `runs/testmode/extracted/`, from `signoff sim signoff/twiga.toml testmode --corner C`, all recorded in commit 0b3fc76 of 2026-12-25.
 
 | Corner | DET, code 0 (V) | DET, code 3 (V) | Least setting step (mV) | Least judged step (mV) | Largest judged step (mV) | seq_pass |
 |---|---|---|---|---|---|---|
-| tt | 0.455 | 0.549 | 16.5 | 8.4 | 46.5 | 1 |
-| ss_hot | 0.295 | 0.364 | 12.0 | 6.8 | 37.9 | 1 |
-| ss_cold | 0.243 | 0.347 | 17.5 | 8.6 | 50.3 | 1 |
-| ff_cold | 0.622 | 0.734 | 19.8 | 11.0 | 52.7 | 1 |
+| tt | 0.410 | 0.487 | 14.5 | 8.0 | 38.8 | 1 |
+| ss_hot | 0.248 | 0.308 | 10.7 | 8.2 | 31.0 | 1 |
+| ss_cold | 0.202 | 0.276 | 14.3 | 6.3 | 41.1 | 1 |
+| ff_cold | 0.579 | 0.673 | 17.9 | 9.1 | 41.8 | 1 |
 
 ## Test coverage
 
-The faults that the test is meant to catch, each run once through the testmode sequence at ss_hot by `make coverage` (recorded in commit 4d02152 of 2026-12-24, tree 98f481f). A fault is caught when seq_pass is 0 while the fault-free run on the same netlists passes. Rows marked schematic core
+The faults that the test is meant to catch, each run once through the testmode sequence at ss_hot by `make coverage` (recorded in commit 1fd7707 of 2026-12-25, tree 0b3fc76). A fault is caught when seq_pass is 0 while the fault-free run on the same netlists passes. Rows marked schematic core
 ran with the hand-written core, because their fault is a patch to the core's netlist. An escape is a
 fault that the test passes.
 
 | Fault | Bench | seq_pass | fail_code | Least judged step (mV) | Outcome | Record |
 |---|---|---|---|---|---|---|
-| no fault | testmode | 1 | 0 | 6.83 | passes | `runs/testmode/coverage_none_ss_hot.txt` |
-| no fault, schematic core | testmode | 1 | 0 | 7.92 | passes | `runs/testmode/coverage_none_schematic_ss_hot.txt` |
-| steering line S0 stuck high | testmode_stuck | 0 | 3 | 0.27 | caught | `runs/testmode/coverage_stuck_steering_ss_hot.txt` |
-| bank line B0 stuck low | testmode_bank | 0 | 3 | 0.09 | caught | `runs/testmode/coverage_stuck_bank_ss_hot.txt` |
-| load cascode of segment 2 open, schematic core | testmode | 1 | 0 | 4.41 | escape | `runs/testmode/coverage_open_segment_ss_hot.txt` |
-| bias block supply open | testmode | 0 | 0 | -0.93 | caught | `runs/testmode/coverage_dead_bias_ss_hot.txt` |
-| DET buffer supply open | testmode | 0 | 0 | -0.01 | caught | `runs/testmode/coverage_dead_detector_ss_hot.txt` |
+| no fault | testmode | 1 | 0 | 8.17 | passes | `runs/testmode/coverage_none_ss_hot.txt` |
+| no fault, schematic core | testmode | 1 | 0 | 9.08 | passes | `runs/testmode/coverage_none_schematic_ss_hot.txt` |
+| steering line S0 stuck high | testmode_stuck | 0 | 3 | 0.75 | caught | `runs/testmode/coverage_stuck_steering_ss_hot.txt` |
+| bank line B0 stuck low | testmode_bank | 0 | 3 | 0.30 | caught | `runs/testmode/coverage_stuck_bank_ss_hot.txt` |
+| load cascode of segment 2 open, schematic core | testmode | 0 | 1 | 2.12 | caught | `runs/testmode/coverage_open_segment_ss_hot.txt` |
+| bias block supply open | testmode |  |  |  | no result: /work/main/runs/testmode/coverage_dead_bias_ss_hot.txt: no seq_pass, fail_code (did the run finish?) | `runs/testmode/coverage_dead_bias_ss_hot.txt` |
+| DET buffer supply open | testmode | 0 | 1 | 0.83 | caught | `runs/testmode/coverage_dead_detector_ss_hot.txt` |
 
 ## Plots
 
@@ -178,7 +182,7 @@ NF against frequency at the top setting, per corner. Python model, from `runs/mo
 
 ![Detector levels at each strobe of the test, per corner](detector.png)
 
-Detector levels at each strobe of the test, per corner. Extracted core, testmode runs in `runs/testmode/extracted/` (all recorded in commit 4d02152 of 2026-12-24).
+Detector levels at each strobe of the test, per corner. Extracted core, testmode runs in `runs/testmode/extracted/` (all recorded in commit 0b3fc76 of 2026-12-25).
 
 ![Layout of twiga_core](twiga_core_layout.png)
 
