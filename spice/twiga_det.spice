@@ -52,8 +52,8 @@ XCFR GR VDD cap_cmim w={det_cfr} l={det_cfr}  $ stops the tone at the replica ga
 XGRP GR ZB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum, DC only
 
 * RBT joins RBX and RBG in test mode outside the zero phase, so that the pulse is smaller and
-* shorter. It hangs behind a small switch, because a lower RBG alone changed OUT's load in
-* normal mode enough to move the core's sizes.
+* shorter. It hangs behind a small switch, so that CX keeps the returns that the core was
+* sized with in normal mode.
 XZST GM ZI GT VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ least load on GM when open
 XRBT VDD GT VSS rppd w=0.5u l={det_rbt_l}  $ halves the return of CX in test mode
 
@@ -85,8 +85,8 @@ XS2B SB2 VB2 VSS VSS sg13_lv_nmos w={det_s2_w} l={det_sl} as={det_s2_as} ad={det
 XRL2B VDD DO VSS rppd w=0.5u l={det_rl2_l}  $ second-stage gain
 
 * DO has a load on one side only, so a change of the stage-2 sink current reaches DET about ten
-* times over. DET's own swing and the comparator tails kick VBD through the sink gates, and VBD
-* recovers over tens of ns, so the stage-2 sinks take VBD through a low-pass.
+* times over (RL2 times the sink's gm). DET's own swing kicks VBD through XSKB's gate-drain
+* capacitance, and VBD recovers over tens of ns, so the stage-2 sinks take VBD through a low-pass.
 XRB2 VBD VB2 VSS rhigh w=0.5u l={det_rb2_l}  $ far slower than any kick
 XCB2 VB2 VSS cap_cmim w={det_cb2} l={det_cb2}  $ with the sink gates
 

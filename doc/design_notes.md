@@ -397,9 +397,10 @@ and the stage currents to 1.8 and 3.6 uA.
 With the faster gain chain, DET still drifted by 61 mV in the zero phase at ss_hot and the steering
 steps read up to 7.8 mV above the four-times-longer run in det_settle
 (`runs/det/det_settle_ss_hot_unfiltered.txt`). Stage 2 has a load on the DO side only, so a change of
-its sink current reaches DO through RL2, about ten times the change of VBD. VBD moves by 0.1 to 0.2 mV
-whenever DET swings (through XSKB's gate-drain capacitance) and when the comparator tails start, and
-it recovers over tens of ns through its diode. The stage-2 sinks now take VBD through a 300 kohm rhigh
+its sink current reaches DO through RL2, about ten times the change of VBD. In a step-response run of the
+detector alone at ss_hot (a copy of the det_settle deck with one tone step, not kept) VBD rose by
+0.15 mV while DET swung by 28 mV, through XSKB's gate-drain capacitance, and took about 40 ns to
+return through its diode. The stage-2 sinks now take VBD through a 300 kohm rhigh
 and 1 pF, about 0.5 us with their own gates. On the extracted core at ss_hot the zero drift went to
 -3.1 mV and the code-1 step from 5.0 (`runs/testmode/extracted/stage2_on_vbd_ss_hot.txt`) to 8.2 mV
 (`runs/testmode/extracted/testmode_ss_hot.txt`).
