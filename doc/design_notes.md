@@ -387,9 +387,11 @@ held at VDD in the zero phase and with TEST low, as the core was sized with. The
 from 50 to 10 fF and the DET buffer from 8 to 20 uA, so that DET follows both holds within a few ns.
 
 A first cut also halved CC to 300 fF and doubled the stage currents. It lost about a third of the
-gain, because the extra switch capacitance at the gate took 0.86 of the tone there and the stages left
-weak inversion, and the code-1 step fell to 4.6 mV in the det_settle bench at ss_hot, too close to the
-4 mV threshold (`runs/det/det_settle_ss_hot_unfiltered.txt` has the next cut). CC went back to 600 fF
+gain, and the code-1 step fell to 4.6 mV at the planned waits in a det_settle run at ss_hot whose
+reference half timed out (not kept), too close to the 4 mV threshold. Hand-run copies of the bench with
+one tone step at a time put about a third of the loss on the gate, which took 0.86 of the tone there
+against 0.89 with 600 fF, and most of the rest on the stages' higher current density (copies not kept).
+`runs/det/det_settle_ss_hot_unfiltered.txt` has the next cut. CC went back to 600 fF
 and the stage currents to 1.8 and 3.6 uA.
 
 ## The stage-2 sinks amplified every kick on VBD
