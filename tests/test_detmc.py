@@ -213,11 +213,22 @@ def test_main_fails_without_record_or_temperature(tmp_path):
     assert run_main(tmp_path, temp=None).returncode != 0
 
 
-def test_deck_waits_follow_the_sequencer():
+# each deck's own spelling of a sequencer wait, as a pattern with the cycle count in its group
+WAIT_PATTERNS = {
+    "detmc.sp": {name: rf"^let {name.lower()} = (\d+)$"
+                 for name in ("START_CYCLES", "TRACK_CYCLES", "ZERO_WAIT_CYCLES", "WAIT_CYCLES")},
+    "det_settle.sp": {"START_CYCLES": r"w_start=\{(\d+)\*scale\}", "TRACK_CYCLES": r"w_track=\{(\d+)\*scale\}",
+                      "ZERO_WAIT_CYCLES": r"w_zero=\{(\d+)\*scale\}", "WAIT_CYCLES": r"w_step=\{(\d+)\*scale\}",
+                      "TOP_WAIT_CYCLES": r"w_top=\{(\d+)\*scale\}", "LEVEL_WAIT_CYCLES": r"w_level=\{(\d+)\*scale\}"},
+}
+
+
+@pytest.mark.parametrize("deck_name", sorted(WAIT_PATTERNS))
+def test_deck_waits_follow_the_sequencer(deck_name):
     rtl = (ROOT / "rtl" / "twiga_ctrl.sv").read_text()
-    deck = (ROOT / "benches" / "detmc.sp").read_text()
-    for name in ("START_CYCLES", "TRACK_CYCLES", "ZERO_WAIT_CYCLES", "WAIT_CYCLES"):
+    deck = (ROOT / "benches" / deck_name).read_text()
+    for name, pattern in WAIT_PATTERNS[deck_name].items():
         default = re.search(rf"parameter int {name}\s*=\s*(\d+)", rtl)
-        used = re.search(rf"^let {name.lower()} = (\d+)$", deck, re.MULTILINE)
+        used = re.search(pattern, deck, re.MULTILINE)
         assert default and used, name
         assert int(used.group(1)) == int(default.group(1)), name

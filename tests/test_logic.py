@@ -1,6 +1,7 @@
-"""Known answers for twiga/logic.py, and its two Icarus benches on the RTL with and without planted bugs."""
+"""Known answers for twiga/logic.py, its two Icarus benches on the RTL with and without planted bugs, and the bench's levels against the testmode records."""
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -164,3 +165,19 @@ def test_reset_catches_a_register_left_out(tmp_path):
     output = run_bench(logic.RESET, rtl, tmp_path)
     assert logic.read_reset(output) == 1
     assert "pass is x" in output
+
+
+def test_bench_levels_follow_the_testmode_records():
+    bench = (ROOT / logic.BENCH).read_text()
+    numbers = lambda text: [float(x) for x in re.findall(r"-?\d+\.\d+", text)]
+    zero = numbers(re.search(r"real zero_level_mv \[4\] = '\{([^}]*)\}", bench).group(1))
+    steering = numbers(re.search(r"real steering_mv \[4\]\[4\] = '\{(.*?)\}\};", bench, re.S).group(1))
+    bank = numbers(re.search(r"real bank_mv \[4\]\[3\] = '\{(.*?)\}\};", bench, re.S).group(1))
+    for k, corner in enumerate(("tt", "ss_hot", "ss_cold", "ff_cold")):
+        record = (ROOT / "runs" / "testmode" / "extracted" / f"testmode_{corner}.txt").read_text()
+        held = float(re.search(r"held1=([-\d.e]+)", record).group(1)) * 1e3
+        judged = numbers(re.search(r"judged steering steps codes 0 to 3 mV: (.*)", record).group(1))
+        units = numbers(re.search(r"judged bank steps units 2 1 and 0 at codes 1 to 3 mV: (.*)", record).group(1))
+        assert zero[k] == pytest.approx(held, abs=0.01), corner
+        assert steering[4 * k:4 * k + 4] == pytest.approx(judged, abs=1e-4), corner
+        assert bank[3 * k:3 * k + 3] == pytest.approx(units[::-1], abs=1e-4), corner
