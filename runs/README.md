@@ -22,6 +22,7 @@ schematic.
 | testmode/extracted/stage2_on_vbd_ss_hot.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` | the faster detector before its stage-2 sinks were filtered: code-1 step 5.0 mV |
 | testmode/extracted/stall_50ns_ss_hot.txt | the same, on the detector's first cut | ngspice found no time step in the mixer-load fixture at 50 ns |
 | testmode/residual/, testmode/residual.md | `make residual` | the judged steps of the short sequence against runs with every phase four times longer |
+| det/det_levels.txt | `signoff sim benches/blocks.toml det_levels --corner ss_hot,tt,ss_cold,ff_cold -j 4` | OUT's DC level and tone in each state of the sequence on the extracted core, and its step after a steering move (10 to 90 % in 20 to 33 ns) |
 | det/det_settle_ss_hot_before.txt | `signoff sim benches/blocks.toml det_settle --corner ss_hot` | the detector of commit 716dfc1 on the short sequence with OUT driven from recorded levels: residuals up to 101 mV |
 | det/det_settle_<corner>_unfiltered.txt | the same at ss_hot and ss_cold | the common-mode replica with the stage-2 sinks still on VBD: residuals up to 7.8 mV |
 | cmp/recovery_ss_hot_detector_c0ad708.txt | `signoff sim benches/blocks.toml cmp_recovery --corner ss_hot --schematic` | the new comparator beside the 20 uA DET buffer: 3.8 mV left between DET and HLO after a 60 mV decision, 0.15 mV of the comparator's own |
