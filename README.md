@@ -70,7 +70,8 @@ is 6.3 mV (ss_cold, code 1), and the upper detmc limit is that step less 1 mV. T
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
 Against a run with every phase four times longer at ss_cold, the steering steps of codes 2 and 3 read
 10.6 and 15.9 mV low and the bank steps about 1 mV low (`runs/testmode/residual.md`), so DET is still
-settling at the steering strobes, and the residual stays in `signoff/pending`.
+settling at the steering strobes, and the residual stays in `signoff/pending`. OUT itself reaches 90 % of
+a steering step only 21 to 33 ns after the move (`runs/det/det_levels.txt`), against a wait of 30 ns.
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
 steering line, a stuck bank line, a dead DET buffer and, with the faster detector, the open load cascode of segment 2,
