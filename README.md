@@ -118,15 +118,14 @@ comes from the extracted core, the schematic or the model.
 | Budget | Limit | Measured | Run |
 |---|---|---|---|
 | TEST high to DONE | at most 0.8 us | 0.676 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 691 ns, TEST at 15 ns) |
-| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 21.6 minutes with three other runs beside it, about 17 alone | `runs/testmode/time/step_20ps_ss_hot.txt`, `slice_200ns_old_new_ss_hot.txt` |
-| A detmc sample at ss_hot | at most 45 s | 5.2 minutes with nine other runs beside it | `runs/detmc/sample_time_ss_hot.txt` |
-| `time make check` | at most 120 CPU-minutes | 202 CPU-minutes for the whole `.ci/run` | `runs/ci/clean_clone_6cores.txt` |
-| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | not run; at least 101 minutes from its CPU time, and 36.8 minutes on six cores | `runs/ci/README.md` |
+| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.6 minutes in the two-core CI run | `runs/testmode/time/ss_hot_two_core_ci.txt` |
+| A detmc sample at ss_hot | at most 45 s | about 2 minutes, two side by side on two cores | `runs/detmc/sample_time_ss_hot.txt` |
+| `time make check` | at most 120 CPU-minutes | 202 CPU-minutes for the whole `.ci/run` on six cores | `runs/ci/clean_clone_6cores.txt` |
+| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | not finished when recorded; at least 70 minutes by its remaining runs | `runs/ci/clean_clone_2cores.txt` |
 
-This machine runs the testmode deck of the earlier records about 2.5 times slower than the machine
-that made them, and the new detector and comparators cost no more per ns than the old ones, so the
-short sequence alone did not bring the runs within their budgets. The missed budgets are in
-`signoff/pending` with their attempts.
+The times depend strongly on the load. With seven to ten simulations sharing the 8 cores a testmode run
+took 17 to 22 minutes, and a detmc sample 5.2 minutes. The detmc samples are now the largest share of
+CI, so the missed budgets are in `signoff/pending` with their runs.
 
 ## Commands
 

@@ -13,6 +13,7 @@ one thread. Each file says what was changed in its copy.
 | ss_hot_alone.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` alone on the machine | the time of one run of the long sequence |
 | short_sequence_first_cut_ss_hot.txt | the short sequence with the old detector and comparators | the residual of the first cut, against the four-times-longer run |
 | slice_200ns_old_new_ss_hot.txt | the first 200 ns with the new and with the old detector and comparators | both cost about 1.5 s per ns on this machine, so the time is not in the new blocks |
+| ss_hot_two_core_ci.txt | the testmode runs of the clean-clone CI run pinned to two cores | 9.0 to 9.7 minutes a corner, within the 11-minute budget |
 | step_20ps_ss_hot.txt | the whole short sequence at a 20 ps step limit beside the 10 ps one | 38 % less time, but every judged step reads 7 to 12 % low |
 
 Attempts at the budget:
