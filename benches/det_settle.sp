@@ -5,7 +5,7 @@ TWIGA det_settle: detector, bias and both comparators through the test sequence,
 * Waits in clock cycles as twiga_ctrl counts them (START, TRACK, ZERO_WAIT, WAIT, TOP_WAIT,
 * LEVEL_WAIT); scale multiplies all of them for the reference run.
 .param scale=1
-.param w_start={6*scale} w_track={3*scale} w_zero={4*scale}
+.param w_start={6*scale} w_track={4*scale} w_zero={4*scale}
 .param w_step={3*scale} w_top={4*scale} w_level={2*scale}
 .param clk=10n edge=0.1n rise=50p ramp=0.5n
 

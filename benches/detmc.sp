@@ -57,7 +57,7 @@ save v(det) v(hlo) v(clo) v(chi)
 * twiga_ctrl's default waits, in 10 ns cycles (tests/test_detmc.py compares them with the RTL)
 let cycle = 10n
 let start_cycles = 6
-let track_cycles = 3
+let track_cycles = 4
 let zero_wait_cycles = 4
 let wait_cycles = 3
 

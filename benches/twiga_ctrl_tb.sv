@@ -36,15 +36,15 @@ module twiga_ctrl_tb;
     typedef enum int {TT, SS_HOT, SS_COLD, FF_COLD} corner_t;
     real zero_level_mv [4] = '{393.98, 235.69, 182.78, 559.06};
     real steering_mv [4][4] = '{
-        '{15.8955,  8.0197, 16.0482, 33.9539},   // tt
-        '{12.0062,  8.1685, 14.0846, 27.2182},   // ss_hot
-        '{19.1662,  6.2989, 10.2657, 29.2662},   // ss_cold
-        '{19.4941,  9.0632, 19.4664, 41.8325}};  // ff_cold
+        '{15.8955,  7.9741, 15.8740, 33.5607},   // tt
+        '{12.0064,  8.0192, 13.8532, 26.8511},   // ss_hot
+        '{19.1664,  6.2238, 10.1206, 28.5728},   // ss_cold
+        '{19.4938,  9.0526, 19.3484, 41.5413}};  // ff_cold
     real bank_mv [4][3] = '{                     // units 0, 1, 2
-        '{14.8957, 24.1261, 38.8226},
-        '{12.4877, 19.7638, 30.9734},
-        '{15.6093, 25.0685, 41.0795},
-        '{14.8621, 24.7771, 40.9643}};
+        '{14.9635, 24.2578, 38.8639},
+        '{12.5559, 19.9319, 31.1129},
+        '{15.7551, 25.2958, 40.9861},
+        '{14.8902, 24.8442, 40.9395}};
 
     // Analog model. The record fixes each judged step, and a sum of one term a line reproduces all seven:
     // code 0 adds the all-dumped level, a low S_k adds the step of the code that moves it (S2 code 1,

@@ -454,7 +454,7 @@ Review of revision 3
      - high
      - At 0.76 s per ns of sequence, six testmode runs of a 0.69 us deck would nearly fill 100
        CPU-minutes, and drawing the bias and comparators as netlisted would double the device count.
-     - The sequence is 0.676 us from TEST to DONE and XSPICE's step control is relaxed (``xtrtol``).
+     - The sequence is 0.736 us from TEST to DONE and XSPICE's step control is relaxed (``xtrtol``).
        A run takes 9.6 minutes at ss_hot on one thread (``runs/testmode/time/ss_hot_two_core_ci.txt``),
        and the 50 detmc samples of about 2 minutes are now the largest part of CI (pending row
        ``detmc-time``). The drawn bias and comparators are not built yet.

@@ -8,7 +8,7 @@
 
 module twiga_ctrl #(
     parameter int START_CYCLES      = 6,  // zero phase after TEST rises: the preamplifier tails start and auto-zero
-    parameter int TRACK_CYCLES      = 3,  // TRK high before each later hold, auto-zero in all but the last
+    parameter int TRACK_CYCLES      = 4,  // TRK high before each later hold, auto-zero in all but the last
     parameter int WAIT_CYCLES       = 3,  // after the steering moves of codes 1 and 2 (DC step at OUT)
     parameter int TOP_WAIT_CYCLES   = 4,  // after the move to code 3, the largest DC step at OUT
     parameter int ZERO_WAIT_CYCLES  = 4,  // after ZERO falls: the tone reaches the follower gate through CC

@@ -34,6 +34,7 @@ XP1A A1N INP T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} ng={cmp_ang} as={cmp_a_as
 XP1B A1P INN T1 VDD sg13_lv_pmos w={cmp_aw} l={cmp_al} ng={cmp_ang} as={cmp_a_as} ad={cmp_a_ad} ps={cmp_a_ps} pd={cmp_a_pd}  $ matches XP1A
 XL1A A1N VSS VSS rppd w=0.5u l={cmp_rl1_l}  $ gain near 8, pole near 0.5 ns with store 1
 XL1B A1P VSS VSS rppd w=0.5u l={cmp_rl1_l}  $ matches XL1A
+XCB1 A1P A1N cap_cmim w={cmp_cb1} l={cmp_cb1}  $ narrows the noise band; the three-cycle auto-zero still recovers
 
 * first offset store
 XC1P A1P G2P cap_cmim w={cmp_cc1} l={cmp_cc1}  $ small, so stage 1 stays fast, yet large against the next gates

@@ -31,7 +31,7 @@ def det_source(od, x2, tail, retrack, step2):
     return "Vdet det 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def simulate(header, netlist, work, name, od=0.0, x2=0.0, tail=0.0, w1=3, w2=3, naz=2):
+def simulate(header, netlist, work, name, od=0.0, x2=0.0, tail=0.0, w1=3, w2=3, naz=3):
     retrack = T_STEP1 + w1 * 10e-9 + 20e-9
     az_end = retrack + naz * 10e-9
     step2 = az_end + 20e-9
@@ -93,7 +93,7 @@ def bench(header, netlist, work, overdrive, naz, tail):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--overdrive", type=float, default=60e-3, help="comparison 1 overdrive, volts")
-    parser.add_argument("--naz", type=int, default=2, help="auto-zero cycles before comparison 2")
+    parser.add_argument("--naz", type=int, default=3, help="auto-zero cycles before comparison 2")
     parser.add_argument("--tail", type=float, default=10e-3,
                         help="DET's tail a nanosecond after TRK rises, volts (6 mV left at the end of the auto-zero)")
     args = parser.parse_args(argv)

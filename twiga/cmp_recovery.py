@@ -76,7 +76,7 @@ class Run:
         self.share = (values["share1_hlo"] - values["share0_hlo"]) / (values["share1_bl"] - values["share0_bl"])
 
 
-def simulate(header, netlist, work, name, rest=1, w1=10, w2=3, naz=2, i1=0.0, i2=0.0):
+def simulate(header, netlist, work, name, rest=1, w1=10, w2=3, naz=3, i1=0.0, i2=0.0):
     reads2 = tuple(read for read in READS if read - 0.1e-9 < w2 * 10e-9)
     t = times(w1, w2, naz)
     body = "\n".join([f".param rest={rest} w1={w1} w2={w2} naz={naz}", f".param i1={i1:.6g} i2={i2:.6g}",
@@ -93,7 +93,7 @@ def crossing(xa, ga, xb, gb):
     return xa - ga * (xb - xa) / (gb - ga)
 
 
-def bench(header, netlist, work, naz=2, zero_wait=4):
+def bench(header, netlist, work, naz=3, zero_wait=4):
     """Figures in mV (and plain ratios) of one corner."""
     sim = lambda name, **kw: simulate(header, netlist, work, name, naz=naz, **kw)
     base = sim("base")
@@ -161,7 +161,7 @@ def bench(header, netlist, work, naz=2, zero_wait=4):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--naz", type=int, default=2, help="auto-zero cycles before the second comparison")
+    parser.add_argument("--naz", type=int, default=3, help="auto-zero cycles before the second comparison")
     parser.add_argument("--zero-wait", type=int, default=4, choices=(2, 3, 4),
                         help="cycles from the first step to the reading that judges the start-up")
     args = parser.parse_args(argv)

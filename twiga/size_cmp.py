@@ -42,6 +42,7 @@ DESIGN = {
     "next_l": 0.13e-6,
     "next_ng": 2,
     "store1": 50e-15,          # offset store behind stage 1, small for the stage 1 pole
+    "band1": 50e-15,           # across the stage 1 outputs, against noise from about 100 MHz up
     "store2": 100e-15,         # offset store behind stage 2
     "store3": 100e-15,         # offset store in front of the latch
     "reference_c": 200e-15,
@@ -127,6 +128,7 @@ def params(lut=None):
         ("cmp_rl1_l", rppd(load(first, d["first_drop"])), f"{load(first, d['first_drop']) / 1e3:.1f} kohm, gain {stage_gain(d, d['first_drop']):.1f} at 85 C in weak inversion"),
         ("cmp_rl_l", rppd(load(nxt)), f"{load(nxt) / 1e3:.1f} kohm, the same drop"),
         ("cmp_cc1", side(d["store1"]), f"{d['store1'] * 1e15:.0f} fF"),
+        ("cmp_cb1", side(d["band1"]), f"{d['band1'] * 1e15:.0f} fF"),
         ("cmp_z1w", f"{d['first_reset_w']:.3g}", "store 1 follows stage 1 within a few hundred ps"),
         *junction_params("cmp_z1", d["first_reset_w"]),
         ("cmp_cc2", side(d["store2"]), f"{d['store2'] * 1e15:.0f} fF"),

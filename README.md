@@ -53,7 +53,7 @@ schematic (hand-written netlists with junction areas). The test-mode runs are re
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
 | Test fails with B0 stuck low (project row) | 0 | | 0 | | |
 | Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 2.01 | | |
-| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.3 | | 6.64 (missed, pending) | | |
+| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.2 | | 6.64 (missed, pending) | | |
 | Model against transistors, top-setting gain at 7 GHz (dB, model bench) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 |
 | Input 1 dB compression, lowest setting, from the model (dBm, stretch) | at least -15 | -8.5 | -8.6 | -10.1 | -9.6 |
 | Sequencer bench failures (RTL in Icarus) | 0 | 0 | | | |
@@ -64,9 +64,10 @@ schematic (hand-written netlists with junction areas). The test-mode runs are re
 The supply current with TEST low is 2.35 mA at tt, down from 2.37 mA. The DET buffer draws 12 uA
 more, and the comparators' output latches no longer rest at their midpoint, which saved 53 uA.
 
-The test passes at every corner. The sequencer's waits are START 6, TRACK 3, ZERO_WAIT 4, WAIT 3,
-TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 676 ns after TEST. The smallest judged step
-is 6.3 mV (ss_cold, code 1), and the upper detmc limit is that step less 1 mV. The tester integrates
+The test passes at every corner. The sequencer's waits are START 6, TRACK 4, ZERO_WAIT 4, WAIT 3,
+TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 736 ns after TEST. The smallest judged step
+is 6.22 mV (ss_cold, code 1, `runs/testmode/extracted/testmode_ss_cold.txt`), and the upper detmc
+limit is that step less 1 mV, rounded down to 5.2 mV. The tester integrates
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
 Against a run with every phase four times longer at ss_cold, the steering steps of codes 2 and 3 read
 10.6 and 15.9 mV low and the bank steps about 1 mV low (`runs/testmode/residual.md`), so DET is still
@@ -117,7 +118,7 @@ comes from the extracted core, the schematic or the model.
 
 | Budget | Limit | Measured | Run |
 |---|---|---|---|
-| TEST high to DONE | at most 0.8 us | 0.676 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 691 ns, TEST at 15 ns) |
+| TEST high to DONE | at most 0.8 us | 0.736 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 751 ns, TEST at 15 ns) |
 | A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.6 minutes in the two-core CI run | `runs/testmode/time/ss_hot_two_core_ci.txt` |
 | A detmc sample at ss_hot | at most 45 s | about 2 minutes, two side by side on two cores | `runs/detmc/sample_time_ss_hot.txt` |
 | `time make check` | at most 120 CPU-minutes | 202 CPU-minutes for the whole `.ci/run` on six cores | `runs/ci/clean_clone_6cores.txt` |

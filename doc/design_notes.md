@@ -461,10 +461,18 @@ checks (`runs/logic/tt.txt`).
 
 ## The faster comparator is noisier
 
-Stage 1 of the comparator now settles in under 0.5 ns, but its gain to the latch fell from about 75 to
-40, and detmc's noise estimate (a `.noise` run of the first stage and kT/C of the hold) rose from about
-0.23 to 0.5 mV. Its nominal threshold at the crossings is 3.7 to 4.3 mV, so the threshold plus three
-sigma of noise is 5.30 to 5.86 mV (`runs/crossings/summary.txt`). With the smallest judged step now
-6.30 mV at ss_cold, the row `detmc_thr_below_step` has a limit of 5.3 mV, and over 50 samples it is
-missed. A first stage with the new speed and the old noise needs more input-pair area or current and is
-not built yet, so the row is listed in `signoff/pending`.
+Stage 1 of the comparator now settles in under 0.5 ns, and detmc's noise estimate (a `.noise` run of
+the first stage and kT/C of the hold) rose from about 0.23 to 0.45 mV. We first put this down to the
+lower gain to the latch, but the breakdown of the noise run says otherwise. Two thirds of the power
+comes from the detector and a third from stage 1's own pair and loads, and a third of it lies above
+100 MHz, which the old 8 ns stage had cut off (`runs/detmc/noise_band_ss_hot.txt`). A larger DET
+capacitor barely helps, because the detector noise reaches the comparator on both inputs.
+
+A capacitor across the stage 1 outputs (XCB1) narrows the band for both. Its cost is the recovery
+after a large comparison, which must stay below 0.2 mV: with the two-cycle auto-zero even 100 fF left
+0.8 mV. With TRACK_CYCLES 4 the auto-zero lasts three cycles, and 50 fF keeps 0.18 mV
+(`runs/cmp/band_sweep_ss_hot.txt`). The longer track also removed most of the comparator's offset
+against HLO's step, 0.56 to 0.70 mV before at seeds 1 and 2 and 0.18 to 0.54 mV now. Over seeds 1 to 12 at ss_hot the
+upper figure fell from 5.53 to 5.11 mV on average (`runs/detmc/band_track_12_ss_hot.txt`). It still
+misses 5.3 mV once the sample spread is counted, because the noise estimate varies by almost a factor
+of two from seed to seed, following the detector's conversion gain. The sequence grows by 60 ns.
