@@ -52,7 +52,7 @@ Xcmphi det hhi strb az chi chin test vbd vdd 0 twiga_cmp
 
 .control
 set num_threads=1
-save v(det) v(hlo) v(clo) v(chi)
+save v(det) v(hlo) v(clo) v(chi) v(xcmplo.gp) v(xcmplo.gn) v(xcmplo.x) v(xcmplo.y)
 
 * twiga_ctrl's default waits, in 10 ns cycles (tests/test_detmc.py compares them with the RTL)
 let cycle = 10n
@@ -100,31 +100,69 @@ alter @vstrb1[pwl] = [ 0 0 $&t_healthy 0 $&e1 $&supply $&e2 $&supply $&e3 0 ]
 alter @vstrb2[pulse] = [ 0 $&supply $&t_search $&ramp $&ramp $&width $&strobe_period ]
 
 * The DET step is read 1 ns before a strobe against the level 1 ns before the hold, as the
-* testmode bench reads it, HLO's step at the same time, and the decision 0.8 ns after STRB
-* falls. Every measure has a name of its own, so that a failed one cannot pass on an earlier
-* value and voids the run instead.
-echo "trial amp_v step_mv clo chi hlo_mv" > detmc_trials.txt
+* testmode bench reads it, and HLO's step and AIM, the low comparator's latch input (GP less
+* GN), at the same time. The decision is read 0.8 ns after STRB falls, and REGEN is the time
+* from the strobe's edge until the first of the latch nodes X and Y crosses half the supply.
+* Every measure has a name of its own, so that a failed one cannot pass on an earlier value and
+* voids the run instead.
+echo "trial amp_v step_mv clo chi hlo_mv aim_mv regen_ps" > detmc_trials.txt
 
-* search settings and state, set before the first analysis so that every plot sees them
+* Search settings. The aiming constants come from seeds 1 to 4 at ss_hot
+* (runs/detmc/search_ss_hot.txt): AIM rises by 33.7 to 36.7 mV for each mV of step, the latch
+* threshold lies at -4.7 to 8.1 mV of AIM, REGEN falls by 93 to 102 ps for each e-fold of distance
+* from it, the search's DET gain is 0.97 to 1.12 times what the healthy step gives, and DET lags by
+* about 5 % of its latest move when it is read. Other corners only cost more trials.
 let resolution_mv = 0.1
 let strobes_max = 12
-let offset_mv = -1.0
-let reach = 0.4
+let margin_mv = 0.02
+let confidence_mv = 0.02
+let reach_mv = 5
+let lag = 0.05
+let healthy_ratio = 1.04
+let aim_gain = 35
+let aim_prior_mv = 0
+let aim_spread_mv = 5
+let regen_tau_ps = 100
+let regen_near_mv = 30
+
+* search state, set before the first analysis so that every plot sees it
+let steps = vector(strobes_max)*0
+let aims = vector(strobes_max)*0
+let regens = vector(strobes_max)*0
+let decisions = vector(strobes_max)*0
+let squares = vector(strobes_max)*0
 let zero_step = 0
-let center = 0
+let zero_aim = 0
 let lo_step = 0
 let hi_step = 1e3
+let lo_aim = 0
+let hi_aim = 1e3
+let regen_t0 = 0
 let sq = 0
 let last = 0
 let j = 0
+let i = 0
+let nearest = 0
 let step_mv = 0
 let hlo_mv = 0
+let aim_mv = 0
+let regen_ps = 0
 let clo_d = 0
 let chi_d = 0
 let a = 0
 let pause = 0
 let before = 0
+let edge_at = 0
+let half = supply/2
+let latch_mv = 0
+let distance = 0
+let weight = 0
+let num = 0
+let den = 0
+let slope = 0
+let estimate = 0
 let target = 0
+let gain_sq = 0
 let step_healthy_mv = 0
 
 * One transient with a 20 ps step limit, which resolves the tone in seven points. The tone has
@@ -132,13 +170,10 @@ let step_healthy_mv = 0
 * amp_healthy gives the code-0 step of the testmode run at ss_hot (12.1 mV against 12.0 mV).
 * The transient pauses 0.8 ns after each search strobe falls and the tone's next amplitude is
 * applied there. The first search strobe keeps the held amplitude (the zero step, CLO must stay
-* low), and the first target lies offset_mv from HLO's step there, where the threshold sat on
-* the nominal circuit. Until a step has set CLO, each next target lies reach above the largest
-* step that left it low, and until one has left it low above the zero step, reach below the
-* smallest that set it, reach doubling each time; then the targets bisect the gap until it is at
-* most 0.1 mV. Each amplitude comes from a straight line in amp^2 through the zero step and the
-* last strobe (the first from the healthy step). The last strobe takes a large tone and must set
-* CLO.
+* low) and the last takes a large tone (CLO must be set). The decisions alone bracket the
+* threshold, and AIM and REGEN only choose the next step. AIM is nearly linear in the step, so the
+* zero trial and the latest give the step at any AIM, and the latch's own threshold in AIM is
+* estimated from the regeneration times. The search ends at a gap of resolution_mv.
 let amp_healthy = 0.0398
 let amp_large = 0.06
 let sq = amp_healthy^2
@@ -153,40 +188,68 @@ meas tran held_zero find v(det) at=$&before
 let before = t_healthy - 1n
 meas tran level_healthy find v(det) at=$&before
 meas tran hlo_healthy find v(hlo) at=$&before
+meas tran gp_healthy find v(xcmplo.gp) at=$&before
+meas tran gn_healthy find v(xcmplo.gn) at=$&before
+let latch_high = (v(xcmplo.x) + v(xcmplo.y) + abs(v(xcmplo.x) - v(xcmplo.y)))/2
+meas tran regen_healthy when latch_high=$&half rise=1 from=$&t_healthy
 let before = t_healthy + cycle + 0.8n
 meas tran clo_healthy find v(clo) at=$&before
 meas tran chi_healthy find v(chi) at=$&before
 let step_mv = (level_healthy - held_zero)*1e3
 let hlo_mv = (hlo_healthy - held_zero)*1e3
+let aim_mv = (gp_healthy - gn_healthy)*1e3
+let regen_ps = (regen_healthy - t_healthy)*1e12
 let clo_d = clo_healthy gt 0.5
 let chi_d = chi_healthy gt 0.5
 let step_healthy_mv = step_mv
-echo "healthy $&amp_healthy $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
+echo "healthy $&amp_healthy $&step_mv $&clo_d $&chi_d $&hlo_mv $&aim_mv $&regen_ps" >> detmc_trials.txt
 let before = t_hold2 - 1n
 meas tran held_search find v(det) at=$&before
 
 let j = 0
 while j < strobes_max
   set t = "$&j"
-  let before = t_search - 1n + strobe_period*j
-  let pause = t_search + cycle + 0.8n + strobe_period*j
+  let edge_at = t_search + strobe_period*j
+  let before = edge_at - 1n
+  let pause = edge_at + cycle + 0.8n
   meas tran level$t find v(det) at=$&before
   meas tran hlo$t find v(hlo) at=$&before
+  meas tran gp$t find v(xcmplo.gp) at=$&before
+  meas tran gn$t find v(xcmplo.gn) at=$&before
   meas tran clo$t find v(clo) at=$&pause
   meas tran chi$t find v(chi) at=$&pause
+  let latch_high = (v(xcmplo.x) + v(xcmplo.y) + abs(v(xcmplo.x) - v(xcmplo.y)))/2
+  meas tran regen$t when latch_high=$&half rise=1 from=$&edge_at
   let step_mv = (level$t - held_search)*1e3
   let hlo_mv = (hlo$t - held_search)*1e3
+  let aim_mv = (gp$t - gn$t)*1e3
+  let regen_ps = (regen$t - edge_at)*1e12
   let clo_d = clo$t gt 0.5
   let chi_d = chi$t gt 0.5
   let a = sqrt(sq)
-  echo "trial $&a $&step_mv $&clo_d $&chi_d $&hlo_mv" >> detmc_trials.txt
+  echo "trial $&a $&step_mv $&clo_d $&chi_d $&hlo_mv $&aim_mv $&regen_ps" >> detmc_trials.txt
   if last
     break
   end
+  let steps[j] = step_mv
+  let aims[j] = aim_mv
+  let regens[j] = regen_ps
+  let decisions[j] = clo_d
+  let squares[j] = sq
+
+  * The zero trial sets the time origin of the regeneration, taking its own distance from the
+  * latch threshold to be that from aim_prior_mv. The latch is far from metastable there, so
+  * the error is small against the spread of that origin between samples.
   if j eq 0
     let zero_step = step_mv
+    let zero_aim = aim_mv
     let lo_step = step_mv
-    let center = hlo_mv
+    let lo_aim = aim_mv
+    let distance = abs(aim_mv - aim_prior_mv)
+    if distance < 1
+      let distance = 1
+    end
+    let regen_t0 = regen_ps + regen_tau_ps*ln(distance)
   end
 
   * bracket
@@ -194,13 +257,19 @@ while j < strobes_max
     if step_mv < hi_step
       let hi_step = step_mv
     end
+    if aim_mv < hi_aim
+      let hi_aim = aim_mv
+    end
   else
     if step_mv > lo_step
       let lo_step = step_mv
     end
+    if aim_mv > lo_aim
+      let lo_aim = aim_mv
+    end
   end
 
-  * next amplitude; a tone that moves DET by less than 10 uV ends the search undecided
+  * end of the search; a tone that moves DET by less than 10 uV ends it undecided
   if hi_step - lo_step <= resolution_mv
     let last = 1
   end
@@ -212,28 +281,88 @@ while j < strobes_max
   if j eq strobes_max - 2
     let last = 1
   end
+
   if last
     let sq = amp_large^2
   else
-    if j eq 0
-      let target = center + offset_mv
-    else
-      if hi_step > 100
-        let target = lo_step + reach
-        let reach = 2*reach
-      else
-        if lo_step eq zero_step
-          let target = max((lo_step + hi_step)/2, hi_step - reach)
-          let reach = 2*reach
+    * The latch threshold in AIM is the prior, pulled by each aimed trial whose regeneration
+    * gives a distance below regen_near_mv. The side comes from the decision, and the weight
+    * allows a quarter of the distance in error. The threshold is kept inside the span that
+    * the decisions leave for it.
+    let num = aim_prior_mv/aim_spread_mv^2
+    let den = 1/aim_spread_mv^2
+    let i = 1
+    while i <= j
+      let distance = exp((regen_t0 - regens[i])/regen_tau_ps)
+      if distance < regen_near_mv
+        let weight = 1/(0.25*distance + 0.3)^2
+        if decisions[i]
+          let num = num + weight*(aims[i] - distance)
         else
-          let target = (lo_step + hi_step)/2
+          let num = num + weight*(aims[i] + distance)
+        end
+        let den = den + weight
+      end
+      let i = i + 1
+    end
+    let latch_mv = num/den
+    if hi_aim - lo_aim > 0.6
+      let latch_mv = min(max(latch_mv, lo_aim + 0.3), hi_aim - 0.3)
+    else
+      let latch_mv = (lo_aim + hi_aim)/2
+    end
+
+    * step at that AIM, from the trial nearest to it and the slope from the zero trial
+    if j eq 0
+      let slope = aim_gain
+    else
+      let slope = (aim_mv - zero_aim)/(step_mv - zero_step)
+    end
+    let nearest = 0
+    let i = 1
+    while i <= j
+      if abs(aims[i] - latch_mv) < abs(aims[nearest] - latch_mv)
+        let nearest = i
+      end
+      let i = i + 1
+    end
+    let estimate = steps[nearest] + (latch_mv - aims[nearest])/slope
+    if slope < aim_gain/4
+      if hi_step > 100
+        let estimate = lo_step + 1
+      else
+        let estimate = (lo_step + hi_step)/2
+      end
+    end
+
+    * Next target: the middle of a gap that one more decision closes either way, the far end
+    * of the resolution from a bracketing step when the estimate lies that close to it, and
+    * otherwise the estimate, inside the gap.
+    if hi_step - lo_step <= 2*(resolution_mv - margin_mv)
+      let target = (lo_step + hi_step)/2
+    else
+      let target = min(max(estimate, lo_step + margin_mv), hi_step - margin_mv)
+      let target = min(target, lo_step + reach_mv)
+      if estimate > lo_step
+        if estimate < lo_step + resolution_mv - margin_mv - confidence_mv
+          let target = lo_step + resolution_mv - margin_mv
+        end
+      end
+      if estimate < hi_step
+        if estimate > hi_step - resolution_mv + margin_mv + confidence_mv
+          let target = hi_step - resolution_mv + margin_mv
         end
       end
     end
+
+    * DET still lags by lag of its latest move when it is read, so each step is taken as that
+    * mix of the last two amplitudes, on a straight line in amp^2 through the zero trial. The
+    * first move scales the healthy step by healthy_ratio.
     if j eq 0
-      let sq = amp_healthy^2*(1 + (target - zero_step)/step_healthy_mv)
+      let sq = amp_healthy^2*(1 + (target - zero_step)/((1 - lag)*healthy_ratio*step_healthy_mv))
     else
-      let sq = amp_healthy^2 + (sq - amp_healthy^2)*(target - zero_step)/(step_mv - zero_step)
+      let gain_sq = (step_mv - zero_step)/((1 - lag)*(sq - amp_healthy^2) + lag*(squares[j-1] - amp_healthy^2))
+      let sq = amp_healthy^2 + ((target - zero_step)/gain_sq - lag*(sq - amp_healthy^2))/(1 - lag)
     end
   end
   let a = sqrt(sq)

@@ -11,7 +11,9 @@ CMIM_AREA = 1.5e-3          # F/m2
 RECORD = "detmc_trials.txt"
 PARAMS = Path("spice/twiga_params.spice")
 SIGMAS = 3
-RESOLUTION_MAX_MV = 0.15    # the deck stops its search at 0.1 mV
+RESOLUTION_MV = 0.1
+ROUNDING_MV = 1e-4          # the record gives each step to six digits
+COLUMNS = ["trial", "amp_v", "step_mv", "clo", "chi", "hlo_mv", "aim_mv", "regen_ps"]
 
 
 class DetmcError(Exception):
@@ -19,28 +21,29 @@ class DetmcError(Exception):
 
 
 def read_row(words):
-    """(amp, step_mv, clo, chi, hlo_mv) of a trial or healthy row; ValueError if it is not one."""
-    amp, step, hlo = float(words[1]), float(words[2]), float(words[5])
+    """(amp, step_mv, clo, chi, hlo_mv, aim_mv, regen_ps) of a trial or healthy row; ValueError if it is not one."""
+    amp, step, hlo, aim, regen = (float(words[index]) for index in (1, 2, 5, 6, 7))
     clo, chi = (int(float(word)) for word in words[3:5])
-    if clo not in (0, 1) or chi not in (0, 1) or not all(map(math.isfinite, (amp, step, hlo))):
+    if clo not in (0, 1) or chi not in (0, 1) or not all(map(math.isfinite, (amp, step, hlo, aim, regen))):
         raise ValueError
-    return amp, step, clo, chi, hlo
+    return amp, step, clo, chi, hlo, aim, regen
 
 
 def read_record(path):
-    """(healthy row, [(amp, step_mv, clo, chi, hlo_mv), ...], preamp noise in mV) from the deck's record."""
+    """(healthy row, [(amp, step_mv, clo, chi, hlo_mv, aim_mv, regen_ps), ...], preamp noise in mV) from the
+    deck's record."""
     path = Path(path)
     if not path.is_file():
         raise DetmcError(f"{path}: no such file (did the deck's trials run?)")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0] != ["trial", "amp_v", "step_mv", "clo", "chi", "hlo_mv"]:
+    if not lines or lines[0] != COLUMNS:
         raise DetmcError(f"{path}: the header line is missing")
     healthy, trials, noise = None, [], None
     for number, words in enumerate(lines[1:], 2):
         try:
-            if words[0] == "healthy" and len(words) == 6 and healthy is None and not trials:
+            if words[0] == "healthy" and len(words) == len(COLUMNS) and healthy is None and not trials:
                 healthy = read_row(words)
-            elif words[0] == "trial" and len(words) == 6 and healthy is not None:
+            elif words[0] == "trial" and len(words) == len(COLUMNS) and healthy is not None:
                 trials.append(read_row(words))
             elif words[0] == "preamp_noise_mv" and len(words) == 2 and noise is None:
                 noise = float(words[1])
@@ -92,7 +95,7 @@ def bounds(trials):
 
 def threshold(trials):
     """(threshold, resolution) in mV: the middle of the gap between the largest step that
-    left CLO low and the smallest step that set it."""
+    left CLO low and the smallest step that set it. The aim columns play no part."""
     below, above = bounds(trials)
     return 0.5 * (below[1] + above[1]), above[1] - below[1]
 
@@ -116,9 +119,9 @@ def noise_sigma(preamp_mv, hold_farads, temp_c):
 def figures(healthy, trials, preamp_mv, hold_farads, temp_c):
     check_sanity(healthy, trials)
     thr, resolution = threshold(trials)
-    if resolution > RESOLUTION_MAX_MV:
+    if resolution > RESOLUTION_MV + ROUNDING_MV:
         raise DetmcError(f"the threshold is not decided: the gap between the bracketing steps is "
-                         f"{resolution:.4f} mV, above {RESOLUTION_MAX_MV} mV")
+                         f"{resolution:.4f} mV, above {RESOLUTION_MV} mV")
     sigma = noise_sigma(preamp_mv, hold_farads, temp_c)
     below, above = bounds(trials)
     held = 0.5 * (below[4] + above[4])
