@@ -107,11 +107,12 @@ alter @vstrb2[pulse] = [ 0 $&supply $&t_search $&ramp $&ramp $&width $&strobe_pe
 * voids the run instead.
 echo "trial amp_v step_mv clo chi hlo_mv aim_mv regen_ps" > detmc_trials.txt
 
-* Search settings. The aiming constants come from seeds 1 to 4 at ss_hot
-* (runs/detmc/search_ss_hot.txt): AIM rises by 33.7 to 36.7 mV for each mV of step, the latch
-* threshold lies at -4.7 to 8.1 mV of AIM, REGEN falls by 93 to 102 ps for each e-fold of distance
-* from it, the search's DET gain is 0.97 to 1.12 times what the healthy step gives, and DET lags by
-* about 5 % of its latest move when it is read. Other corners only cost more trials.
+* Search settings. The aiming constants come from the seeds at ss_hot in
+* runs/detmc/search_ss_hot.txt. AIM rises by 33.7 to 36.7 mV for each mV of step, and the latch
+* threshold lies at -10 to 10 mV of AIM. Between the zero trial and 30 mV from that threshold REGEN
+* grows by about 110 ps for each e-fold that the distance shrinks (93 to 102 ps within 60 mV). The
+* search's DET gain is 0.97 to 1.12 times what the healthy step gives, and DET lags by about 5 % of
+* its latest move when it is read. Other corners only cost more trials.
 let resolution_mv = 0.1
 let strobes_max = 12
 let margin_mv = 0.02
@@ -122,7 +123,7 @@ let healthy_ratio = 1.04
 let aim_gain = 35
 let aim_prior_mv = 0
 let aim_spread_mv = 5
-let regen_tau_ps = 100
+let regen_tau_ps = 110
 let regen_near_mv = 30
 
 * search state, set before the first analysis so that every plot sees it

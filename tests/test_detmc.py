@@ -19,7 +19,7 @@ HEALTHY = (A0, 12.0, 1, 0, 4.3, 350.0, 860.0)  # the code-0 step strobed before 
 
 # the deck's search settings
 DECK = dict(resolution=0.1, strobes_max=12, margin=0.02, confidence=0.02, reach=5.0, lag=0.05, healthy_ratio=1.04,
-            aim_gain=35.0, aim_prior=0.0, aim_spread=5.0, regen_tau=100.0, regen_near=30.0, amp_large=0.06)
+            aim_gain=35.0, aim_prior=0.0, aim_spread=5.0, regen_tau=110.0, regen_near=30.0, amp_large=0.06)
 
 
 def row(kind, values):
