@@ -165,6 +165,25 @@ def test_a_misleading_aim_still_ends_with_a_true_bracket(sample):
             detmc.figures(HEALTHY, trials, 0.05, 1e-12, 85.0)
 
 
+class Replay:
+    """A recorded deck run, strobe by strobe, keeping the amplitudes that the search asks for."""
+
+    def __init__(self, trials):
+        self.trials, self.asked = list(trials), []
+
+    def strobe(self, square):
+        self.asked.append(math.sqrt(square))
+        return self.trials[len(self.asked) - 1]
+
+
+@pytest.mark.parametrize("name", ["ss_hot_seed2.txt", "ss_hot_seed6.txt", "ss_cold_hv.txt"])
+def test_search_asks_for_the_amplitudes_of_a_recorded_deck_run(name):
+    healthy, trials, _ = detmc.read_record(ROOT / "tests" / "cases" / "detmc" / name)
+    replay = Replay(trials)
+    assert len(search(replay, healthy=healthy)) == len(trials)
+    assert replay.asked == pytest.approx([row[0] for row in trials], rel=2e-6)
+
+
 def test_order_of_trials_does_not_matter():
     trials = search(3.1)
     forward = detmc.threshold(trials)

@@ -119,7 +119,7 @@ comes from the extracted core, the schematic or the model.
 |---|---|---|---|
 | TEST high to DONE | at most 0.8 us | 0.676 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 691 ns, TEST at 15 ns) |
 | A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.6 minutes in the two-core CI run | `runs/testmode/time/ss_hot_two_core_ci.txt` |
-| A detmc sample at ss_hot | at most 45 s | about 2 minutes, two side by side on two cores | `runs/detmc/sample_time_ss_hot.txt` |
+| A detmc sample at ss_hot | at most 45 s | 76 to 145 s with the load, two side by side on two cores (4 to 6 search trials, 341 to 401 ns) | `runs/detmc/search_ss_hot.txt` |
 | `time make check` | at most 120 CPU-minutes | 202 CPU-minutes for the whole `.ci/run` on six cores | `runs/ci/clean_clone_6cores.txt` |
 | `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | not finished when recorded; at least 70 minutes by its remaining runs | `runs/ci/clean_clone_2cores.txt` |
 

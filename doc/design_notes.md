@@ -468,3 +468,34 @@ sigma of noise is 5.30 to 5.86 mV (`runs/crossings/summary.txt`). With the small
 6.30 mV at ss_cold, the row `detmc_thr_below_step` has a limit of 5.3 mV, and over 50 samples it is
 missed. A first stage with the new speed and the old noise needs more input-pair area or current and is
 not built yet, so the row is listed in `signoff/pending`.
+
+## The detmc search spent its strobes away from the threshold
+
+The bisection took 10 to 12 trials at ss_hot, so a sample's transient ran to 521 to 581 ns and took
+about 140 s on one core. Its first aimed trial lay about 2 mV below the threshold, and each later one
+only halved the gap. The search now aims every trial from two readings of the low comparator, while the
+decisions alone still give the bracket:
+
+- AIM, the latch input GP less GN 1 ns before the strobe, is linear in the step within 0.7 mV over
+  0.2 to 4.6 mV (33.7 to 36.7 mV per mV on seeds 1 to 4, and within 1.7 mV after a 3 mV move down). The zero trial and any later one therefore
+  give the step at which AIM reaches a given value to about 0.02 mV.
+- The latch's own threshold in AIM is not zero. It lies between -10 and 10 mV on seeds 1 to 8, which
+  is about 0.3 mV of step either way. It is estimated from REGEN, the time from the strobe until X or Y
+  crosses half the supply, which grows by 93 to 102 ps for each e-fold that the distance from that
+  threshold shrinks. The zero trial, at 120 to 145 mV of AIM, sets the time origin, and the search
+  takes 110 ps, the mean slope from there.
+
+The next trial goes to the estimate, or, when the estimate lies within 0.06 mV of a bracketing step, to
+0.08 mV from that step, where one more decision closes the bracket. A gap of at most 0.16 mV is split
+in the middle, which closes it either way. The tone for a given step also needed care. DET is still
+short of its latest move by about 5 % when it is read, which left the old search's steps up to 0.2 mV
+off their targets after a reversal. Each step is now modelled as 95 % of the new amplitude's and 5 % of
+the previous one's, which fits the old searches of seeds 1 to 4 within 0.04 mV (0.011 mV rms).
+
+Seeds 1 to 8 take 4 to 6 trials, 38 in all against 87, and their transients end at 341 to 401 ns. The
+thresholds agree with the bisection's within the brackets, which overlap for every seed. The largest
+difference is 0.08 mV, because the path of a search moves the threshold a little: seed 2 read 3.63,
+3.66 and 3.71 mV along three paths, and all three brackets hold 3.662 to 3.670 mV. The transient up to
+the first search pause (251 ns) took 62 and 73 s in the two runs that timed it, so the 45 s budget
+cannot be met by the search. The runs and their times are in `runs/detmc/search_ss_hot.txt`. At the
+six crossings the search decides in 5 to 7 trials (`runs/crossings/detmc_aimed.txt`).

@@ -29,8 +29,10 @@ schematic.
 | detmc/sample_time_ss_hot.txt | a hand-run copy of one detmc sample | 5.2 minutes a sample, and the same cost with the old comparator |
 | logic/tt.txt | `make logic` | the sequencer bench with the new levels, the reset test and the routed flow |
 | detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 50 -j 3` | the effective low threshold over 50 fixed seeds, all decided, with each sample's figures |
+| detmc/search_ss_hot.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 8 -j 2` and paired hand runs of both decks | the aimed search against the bisection on seeds 1 to 8: thresholds within each other's brackets, 4 to 6 trials against 10 to 12, and the time of each sample with the machine's load |
 | crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges; its detmc lines are from the earlier search |
 | crossings/detmc.txt | `signoff sim benches/crossings.toml detmc --corner` (the six crossings) | detmc with the bisection search, decided at every crossing |
+| crossings/detmc_aimed.txt | the same | detmc with the aimed search, decided at every crossing in 5 to 7 trials |
 | model/summary.txt, model/<corner>_band.csv, model/<corner>_figures.csv | `make model` | the model bench at the four corners on the extracted core: per setting the model's gain and NF over 6.5 to 7.5 GHz, its input 1 dB compression, and the rf deck's gain at 7 GHz beside it |
 | model/attempts.md | `signoff sim signoff/twiga.toml model --corner C` | the rounds of the model against the transistors, with what changed in each |
 | model/fault_rd_length_from_width.txt | `signoff sim` on a patched copy (tests/faults/rd_length_from_width.patch) | the model fault: model_gain missed at the four corners |
