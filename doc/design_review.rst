@@ -447,8 +447,8 @@ Review of revision 3
      - Stage 1 of twiga_cmp has its own 120 uA tail, used only in test mode, 5.8 kohm loads and a
        50 fF store, so it lags DET by less than 0.5 ns. That stage let through noise up to several
        hundred MHz, so 50 fF across its outputs (XCB1) narrows the band again, and the auto-zero lasts
-       three cycles (``TRACK_CYCLES`` 4). After a 60 mV overdrive the comparator keeps 0.18 mV at its
-       inputs at ss_hot and 0.12 mV at tt (``runs/cmp/recovery_<corner>.txt``,
+       three cycles (``TRACK_CYCLES`` 4). After a 60 mV overdrive the comparator keeps 0.08 to 0.18 mV
+       at its inputs over the four corners, the most at ss_hot (``runs/cmp/recovery_<corner>.txt``,
        ``runs/cmp/band_sweep_ss_hot.txt``). detmc strobes a healthy code-0 step before its search.
        ``detmc_thr_below_step`` is still missed and listed in ``signoff/pending``.
      - detmc at ss_hot over 50 samples (rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``)
