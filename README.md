@@ -74,11 +74,13 @@ settling at the steering strobes, and the residual stays in `signoff/pending`. O
 a steering step only 21 to 33 ns after the move (`runs/det/det_levels.txt`), against a wait of 30 ns.
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
-steering line, a stuck bank line, a dead DET buffer and, with the faster detector, the open load cascode of segment 2,
+steering line, a stuck bank line, a dead bias block, a dead DET buffer and, with the faster detector, the open load cascode of segment 2,
 whose code-1 step falls to 2.1 mV against 9.1 mV on the fault-free schematic core (that case runs on
-the schematic core, because the fault is a patch to the core's netlist). The dead-bias run stopped at
-491 ns when ngspice could not find a time step in the mixer-load fixture, so that fault has no result
-and stays in `signoff/pending`.
+the schematic core, because the fault is a patch to the core's netlist). With the bias block's supply
+open every judged step stays within 3.1 mV of zero and the test fails at code 0. That run used to stop
+at 491 ns, where ngspice found no time step in the mixer-load fixture. The fixture's rhigh now has its
+substrate pin on the bias node (doc/design_notes.md), and `benches/fixture_stall.sp` runs the fixture
+alone through the tester's edges (`runs/testmode/fixture_stall_ss_hot.txt`).
 
 The drawn core passes the kit's DRC and LVS (`signoff run signoff/twiga_core.toml`), and its own row,
 the core's voltage gain OUT/G at 7 GHz at the top code, is at least 3.3 dB at every corner. Its

@@ -442,14 +442,48 @@ comparator now draws only its 4.8 uA bias branch with TEST low.
 
 ## ngspice found no time step in the mixer-load fixture
 
-Three transients of the tester deck stopped with "Timestep too small" at a step of 1e-23 s, each time
-on a node of the mixer-load fixture (its rhigh bias resistor or the branch of its gate source): a
-testmode run of the detector's first cut at 50 ns, a clock edge (`runs/testmode/extracted/stall_50ns_ss_hot.txt`),
-a 200 ns slice of the old detector with the new comparator at the same edge (not kept), and the coverage
-run with the bias block's supply open at 491 ns (`runs/testmode/coverage_dead_bias_ss_hot.txt`). Copies of the first run
-with gear integration or without KLU went past that edge (they were stopped by hand later), and the
-circuits of this commit run through at all four corners. We have not found the cause yet, so the dead-bias fault has no result and is
-listed in `signoff/pending`.
+Four transients of the tester deck stopped with "Timestep too small" at a step of 1e-23 s, each time on
+a node of the mixer-load fixture (its rhigh bias resistor or the branch of Vgate): a testmode run of the
+detector's first cut at 50 ns (`runs/testmode/extracted/stall_50ns_ss_hot.txt`), a 200 ns slice of the
+old detector with the new comparator (not kept), the coverage run with the bias block's supply open at
+491 ns, and the paced run at ss_hot at 591 ns.
+
+The trigger is XSPICE. At a clock or sequencer edge it cuts the step to whatever is left until its own
+breakpoint, and after many 10 ps steps the analog time can sit a few units in the last place short of
+it, so the step becomes 1e-21 to 1e-22 s. The dead-bias run went through such steps at 50 and 481 ns
+and stopped at 491 ns, where the step was 1.06e-22 s (`runs/testmode/fixture_stall_ss_hot.txt`). Such
+steps are harmless elsewhere in the circuit. In the fixture, the 0.6 fF at each end of the rhigh
+becomes 1.2e7 S, and with the substrate pin on VSS it holds 0.55 V. The rounding of that companion
+current, a few nanoamperes, cannot close on a solved plate, so it ends in the resistor's end currents,
+which r3_cmc carries as unknowns of their own, and in Vgate's branch. That branch carries only the
+tone current through the resistor, 0.8 uA peak with the bias dead and a few microamperes in a normal
+run, and Newton's test asks for 0.1 % of it plus 1 pA. The step fails, is cut by eight below delmin
+(1e-22 s) and the run stops.
+
+`benches/fixture_stall.sp` runs the fixture alone at ss_hot under the tester's clock and sequencer,
+with OUT at VDD and a 10 mV tone. With the old fixture it stops at 481 ns on Vgate's branch. Hand-run
+variants point at the resistor's end capacitances against a source or ground:
+
+| Variant | Outcome |
+|---|---|
+| old fixture, or the same with a 60 mV tone, abstol 1e-10, or an ideal 0.5 pF for the MIM | stops on Vgate's branch |
+| no mixer NMOS | stops on OUT's source, which then carries the resistor's current |
+| substrate pin on a source of its own at 1.1 V | stops on that source's branch |
+| an ideal 11.8 kohm resistor, or Vgate as 0.55 A into 1 ohm | runs through |
+| substrate pin on 1 ohm to ground, fed with 0, 0.55 or 1.1 A | runs through |
+| substrate pin on the bias node | runs through, past 138 edges with steps below 1 fs |
+
+Two other suspects are ruled out. The gate never goes below ground (0.54 to 0.56 V with the bias dead,
+because OUT stays near VDD), and an abstol of 1e-10 still stops the bench.
+
+The rhigh's substrate pin is now tied to the bias node. That node is an AC ground like VSS, so the
+fixture's admittance at OUT at 7 GHz is unchanged within 2 ppm at the four corners. Its end
+capacitances now hold only the drop across the 80 ohm end and the tone at the gate end, and what is
+left of their rounding then scales with the current under test. The fixture bench runs 1.7 us at
+ss_hot through 419 such steps. The dead-bias coverage run finishes and is caught at code 0
+(`runs/testmode/coverage_dead_bias_ss_hot.txt`). The normal testmode run at ss_hot prints every level,
+judged step and seq_pass of `runs/testmode/extracted/testmode_ss_hot.txt` to the last digit
+(`runs/testmode/extracted/testmode_ss_hot_fixture_on_bias.txt`).
 
 ## The oversized-step case stayed below THHI
 

@@ -21,6 +21,8 @@ schematic.
 | testmode/sequence_rounds.txt | the rounds of the new sequence | the sequence on the schematic core with the first detector's sinks held biased |
 | testmode/extracted/stage2_on_vbd_ss_hot.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` | the faster detector before its stage-2 sinks were filtered: code-1 step 5.0 mV |
 | testmode/extracted/stall_50ns_ss_hot.txt | the same, on the detector's first cut | ngspice found no time step in the mixer-load fixture at 50 ns |
+| testmode/fixture_stall_ss_hot.txt | `signoff sim benches/blocks.toml fixture_stall --corner ss_hot` with the old and the new fixture, a hand-run copy of the dead-bias deck and hand-run variants of the fixture | the fixture alone stops at 481 ns with its rhigh's substrate pin on VSS and runs 1.7 us with the pin on the bias node |
+| testmode/extracted/testmode_ss_hot_fixture_on_bias.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` | the short sequence with the new fixture, against testmode_ss_hot.txt |
 | testmode/residual/, testmode/residual.md | `make residual` | the judged steps of the short sequence against runs with every phase four times longer |
 | det/det_levels.txt | `signoff sim benches/blocks.toml det_levels --corner ss_hot,tt,ss_cold,ff_cold -j 4` | OUT's DC level and tone in each state of the sequence on the extracted core, and its step after a steering move (10 to 90 % in 20 to 33 ns) |
 | det/det_settle_ss_hot_before.txt | `signoff sim benches/blocks.toml det_settle --corner ss_hot` | the detector of commit 716dfc1 on the short sequence with OUT driven from recorded levels: residuals up to 101 mV |
