@@ -9,11 +9,11 @@ VDD vdd 0 {vdd}
 RDUT vdd 0 540
 VDDM vddm 0 {vdd}
 
-* OUT with the bias block's supply open: VDD and a 10 mV tone (coverage_dead_bias_ss_hot)
+* OUT as with the bias block's supply open, at VDD with a 10 mV tone
 Vout out 0 sin({vdd} 10m 7e9)
 Xmix out vddm 0 mixer_load
 
-* tester clock and reset; TEST restarts the sequence every 850 ns, with CLO and CHI low
+* tester clock and reset, with TEST restarting the sequence every 850 ns and CLO and CHI low
 Vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 10n 0 10.2n {vdd})
@@ -55,7 +55,7 @@ shell iverilog -g2012 -o twiga_ctrl.vvp $ROOT/rtl/twiga_ctrl.sv
 save v(out) v(xmix.gate) i(v.xmix.vgate)
 tran 10p 1.7u 0 10p
 
-* accepted steps below 1 fs, which XSPICE takes at some edges of the sequencer
+* accepted steps below 1 fs, taken at some edges of the sequencer
 let points = length(time)
 let steps = time[1,points-1] - time[0,points-2]
 let sub_fs = steps lt 1e-15

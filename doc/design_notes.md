@@ -453,12 +453,12 @@ breakpoint, and after many 10 ps steps the analog time can sit a few units in th
 it, so the step becomes 1e-21 to 1e-22 s. The dead-bias run went through such steps at 50 and 481 ns
 and stopped at 491 ns, where the step was 1.06e-22 s (`runs/testmode/fixture_stall_ss_hot.txt`). Such
 steps are harmless elsewhere in the circuit. In the fixture, the 0.6 fF at each end of the rhigh
-becomes 1.2e7 S, and with the substrate pin on VSS it holds 0.55 V. The rounding of that companion
-current, a few nanoamperes, cannot close on a solved plate, so it ends in the resistor's end currents,
-which r3_cmc carries as unknowns of their own, and in Vgate's branch. That branch carries only the
-tone current through the resistor, 0.8 uA peak with the bias dead and a few microamperes in a normal
-run, and Newton's test asks for 0.1 % of it plus 1 pA. The step fails, is cut by eight below delmin
-(1e-22 s) and the run stops.
+becomes 1.2e7 S, and with the substrate pin on VSS it holds 0.55 V. As we read it, the rounding of that
+companion current, a few nanoamperes, has no solved plate on the VSS side to go to, so it ends in the
+resistor's end currents, which r3_cmc carries as unknowns of their own, and in Vgate's branch. That
+branch carries only the tone current through the resistor, 0.8 uA peak with the bias dead and a few
+microamperes in a normal run, and Newton's test asks for 0.1 % of it plus 1 pA. The step fails, is cut
+by eight below delmin (1e-22 s) and the run stops.
 
 `benches/fixture_stall.sp` runs the fixture alone at ss_hot under the tester's clock and sequencer,
 with OUT at VDD and a 10 mV tone. With the old fixture it stops at 481 ns on Vgate's branch. Hand-run
@@ -473,8 +473,8 @@ variants point at the resistor's end capacitances against a source or ground:
 | substrate pin on 1 ohm to ground, fed with 0, 0.55 or 1.1 A | runs through |
 | substrate pin on the bias node | runs through, past 138 edges with steps below 1 fs |
 
-Two other suspects are ruled out. The gate never goes below ground (0.54 to 0.56 V with the bias dead,
-because OUT stays near VDD), and an abstol of 1e-10 still stops the bench.
+The gate never goes below ground (0.54 to 0.56 V with the bias dead, because OUT stays near VDD), and
+a looser abstol does not help.
 
 The rhigh's substrate pin is now tied to the bias node. That node is an AC ground like VSS, so the
 fixture's admittance at OUT at 7 GHz is unchanged within 2 ppm at the four corners. Its end
