@@ -483,7 +483,8 @@ left of their rounding then scales with the current under test. The fixture benc
 ss_hot through 419 such steps. The dead-bias coverage run finishes and is caught at code 0
 (`runs/testmode/coverage_dead_bias_ss_hot.txt`). The normal testmode run at ss_hot prints every level,
 judged step and seq_pass of `runs/testmode/extracted/testmode_ss_hot.txt` to the last digit
-(`runs/testmode/extracted/testmode_ss_hot_fixture_on_bias.txt`). The rf, noise and stab benches at
+(`runs/testmode/extracted/testmode_ss_hot_fixture_on_bias.txt`), and the paced run at ss_hot now
+reaches DONE (`runs/testmode/residual/testmode_paced_ss_hot.txt`). The rf, noise and stab benches at
 ss_hot give the same figures except the code-2 gain, 0.001 dB higher, because its operating point now
 takes source stepping and lands 0.15 mV higher on VCAS, inside the solver's tolerance.
 
