@@ -13,7 +13,7 @@ schematic.
 | testmode/attempt2_summary.txt | the same, second round | ss_hot missed seq_pass by 15 uV at code 1, because the zero switch passed only half the tone |
 | testmode/attempt3_summary.txt | the same, third round | ss_hot missed seq_pass at code 1 again: the steering step alone was 3.4 mV against 3.5 mV on HLO |
 | testmode/testmode_stuck_ss_hot.txt | `make testmode TESTMODE=testmode_stuck CORNER=slow` | steering line S0 stuck high must give seq_pass 0 |
-| testmode/extracted/testmode_*.txt | `make residual` (its `signoff sim signoff/twiga.toml testmode --corner tt,ss_hot,ss_cold,ff_cold -j 4`) | the short sequence on the extracted core with the faster detector and comparators; seq_pass met at the four corners, and the judged steps that the logic bench and the detmc limit take |
+| testmode/extracted/testmode_*.txt | `signoff sim signoff/twiga.toml testmode --corner tt,ss_hot,ss_cold,ff_cold -j 4` | the 0.736 us sequence on the extracted core with the band capacitor and the three-cycle auto-zero; seq_pass met at the four corners, and the judged steps that the logic bench and the detmc limit take |
 | testmode/extracted/before_zero_wait_*.txt | the same (and `testmode_stuck`, `testmode_bank` at ss_hot), with the five-cycle code-0 wait, THLO - THREF of 2.5 mV and gear integration | seq_pass missed at ss_hot at code 0, where DET had not risen yet |
 | testmode/time/ | hand-run copies of the testmode deck, described in each file | where the time of a testmode run goes, the integration methods compared, and DET's settling in each wait |
 | testmode/extracted/attempt_before_klu.txt | the same, before KLU and before the detector change | ff_cold passed in 2690 s; ss_hot ran past 50 minutes |
@@ -31,6 +31,9 @@ schematic.
 | cmp/recovery_ss_hot_detector_c0ad708.txt | `signoff sim benches/blocks.toml cmp_recovery --corner ss_hot --schematic` | the new comparator beside the 20 uA DET buffer: 3.8 mV left between DET and HLO after a 60 mV decision, 0.15 mV of the comparator's own |
 | detmc/sample_time_ss_hot.txt | a hand-run copy of one detmc sample | 5.2 minutes a sample, and the same cost with the old comparator |
 | logic/tt.txt | `make logic` | the sequencer bench with the new levels, the reset test and the routed flow |
+| detmc/noise_band_ss_hot.txt | the noise analysis of one detmc sample, run by hand | where the comparison noise comes from: two thirds the detector's, a third above 100 MHz |
+| cmp/band_sweep_ss_hot.txt | `signoff sim benches/blocks.toml cmp_recovery --corner ss_hot --schematic` on copies with XCB1 and naz set | the recovery against the band capacitor and the auto-zero length |
+| detmc/band_track_12_ss_hot.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 12 -j 4` | seeds 1 to 12 with the band capacitor and TRACK_CYCLES 4 beside the same seeds before |
 | detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 50 -j 3` | the effective low threshold over 50 fixed seeds, all decided, with each sample's figures |
 | detmc/search_ss_hot.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 8 -j 2` and paired hand runs of both decks | the aimed search against the bisection on seeds 1 to 8: thresholds within each other's brackets, 4 to 6 trials against 10 to 12, and the time of each sample with the machine's load |
 | crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges; its detmc lines are from the earlier search |
@@ -39,7 +42,7 @@ schematic.
 | model/summary.txt, model/<corner>_band.csv, model/<corner>_figures.csv | `make model` | the model bench at the four corners on the extracted core: per setting the model's gain and NF over 6.5 to 7.5 GHz, its input 1 dB compression, and the rf deck's gain at 7 GHz beside it |
 | model/attempts.md | `signoff sim signoff/twiga.toml model --corner C` | the rounds of the model against the transistors, with what changed in each |
 | model/fault_rd_length_from_width.txt | `signoff sim` on a patched copy (tests/faults/rd_length_from_width.patch) | the model fault: model_gain missed at the four corners |
-| cmp/recovery_<corner>.txt | `signoff sim benches/blocks.toml cmp_recovery --corner C --schematic` | the low comparator in the test sequence with two auto-zero cycles: p60_own_mv and m5_own_mv are its own threshold shift after a 60 mV and a 5 mV decision, while p60_join_mv and m5_join_mv are what the track-and-hold leaves between DET and HLO at the end of the auto-zero |
+| cmp/recovery_<corner>.txt | `signoff sim benches/blocks.toml cmp_recovery --corner C --schematic` | the low comparator in the test sequence with three auto-zero cycles: p60_own_mv and m5_own_mv are its own threshold shift after a 60 mV and a 5 mV decision, while p60_join_mv and m5_join_mv are what the track-and-hold leaves between DET and HLO at the end of the auto-zero |
 | cmp/overdrive_<corner>.txt | `signoff sim benches/blocks.toml cmp_overdrive --corner C --schematic` | the low comparator alone from ideal sources: residue after a 60 mV comparison, the lag behind a moving DET, and its supply current with TEST low (idle_ua) |
 | cmp/*_before.txt | the same benches on the comparator of commit 1038334 | the 8 ns stage 1 pole that left 3.5 mV after two auto-zero cycles |
 | cmp/idd_tt.txt | `signoff sim signoff/twiga.toml idd --corner tt` | the supply current with TEST low before and after the comparator's output latch was given a state |
