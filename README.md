@@ -69,16 +69,18 @@ TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 736 ns after TEST. Th
 is 6.22 mV (ss_cold, code 1, `runs/testmode/extracted/testmode_ss_cold.txt`), and the upper detmc
 limit is that step less 1 mV, rounded down to 5.2 mV. The tester integrates
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
-Against a run with every phase four times longer at ss_cold, the steering steps of codes 2 and 3 read
-10.6 and 15.9 mV low and the bank steps about 1 mV low (`runs/testmode/residual.md`), so DET is still
-settling at the steering strobes, and the residual stays in `signoff/pending`. OUT itself reaches 90 % of
+Against runs with every phase four times longer at ss_hot and ss_cold, the steering steps of codes 2
+and 3 read 10.7 and 16.6 mV low at ss_cold, code 3 reads 3.1 mV low at ss_hot and the bank steps 0.5 to
+1.3 mV low (`runs/testmode/residual.md`), so DET is still settling at the steering strobes, and the
+residual stays in `signoff/pending`. OUT itself reaches 90 % of
 a steering step only 21 to 33 ns after the move (`runs/det/det_levels.txt`), against a wait of 30 ns.
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck
 steering line, a stuck bank line, a dead bias block, a dead DET buffer and, with the faster detector, the open load cascode of segment 2,
-whose code-1 step falls to 2.1 mV against 9.1 mV on the fault-free schematic core (that case runs on
+whose code-1 step falls to 2.0 mV against 8.9 mV on the fault-free schematic core (that case runs on
 the schematic core, because the fault is a patch to the core's netlist). With the bias block's supply
-open every judged step stays within 3.1 mV of zero and the test fails at code 0. That run used to stop
+open every judged step stays within 3.1 mV of zero and the test fails at code 0 (rerun with the
+three-cycle auto-zero). That run used to stop
 at 491 ns, where ngspice found no time step in the mixer-load fixture. The fixture's rhigh now has its
 substrate pin on the bias node (doc/design_notes.md), and `benches/fixture_stall.sp` runs the fixture
 alone through the tester's edges (`runs/testmode/fixture_stall_ss_hot.txt`).

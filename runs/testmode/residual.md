@@ -2,14 +2,22 @@
 
 | Corner | Strobe | Judged step (mV) | Four times longer (mV) | Residual (mV) |
 |---|---|---|---|---|
+| ss_hot | code 0 | 12.006 | 11.653 | +0.354 |
+| ss_hot | code 1 | 8.019 | 5.675 | +2.344 |
+| ss_hot | code 2 | 13.853 | 13.916 | -0.062 |
+| ss_hot | code 3 | 26.851 | 29.904 | -3.053 |
+| ss_hot | unit 2 | 31.113 | 32.435 | -1.323 |
+| ss_hot | unit 1 | 19.932 | 20.752 | -0.820 |
+| ss_hot | unit 0 | 12.556 | 13.055 | -0.499 |
 | ss_cold | code 0 | 19.166 | 18.846 | +0.320 |
-| ss_cold | code 1 | 6.299 | 8.713 | -2.414 |
-| ss_cold | code 2 | 10.266 | 20.849 | -10.583 |
-| ss_cold | code 3 | 29.266 | 45.164 | -15.897 |
-| ss_cold | unit 2 | 41.080 | 42.026 | -0.946 |
-| ss_cold | unit 1 | 25.069 | 26.415 | -1.346 |
-| ss_cold | unit 0 | 15.609 | 16.477 | -0.868 |
+| ss_cold | code 1 | 6.224 | 8.714 | -2.490 |
+| ss_cold | code 2 | 10.121 | 20.852 | -10.731 |
+| ss_cold | code 3 | 28.573 | 45.165 | -16.592 |
+| ss_cold | unit 2 | 40.986 | 42.024 | -1.038 |
+| ss_cold | unit 1 | 25.296 | 26.416 | -1.120 |
+| ss_cold | unit 0 | 15.755 | 16.478 | -0.722 |
 
 | Corner | Largest residual (mV) | Limit, 0.1 of the smallest judged step (mV) | Met |
 |---|---|---|---|
-| ss_cold | -15.897 | 0.871 | no |
+| ss_hot | -3.053 | 0.568 | no |
+| ss_cold | -16.592 | 0.871 | no |
