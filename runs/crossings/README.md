@@ -20,6 +20,8 @@ nothing. One block misses at a crossing, and it is listed in `signoff/pending`:
 - stab at ff_hot_wcs gives mu of 0.980 in the test-only state S = 000, B = 100 (bank unit 2 alone at
   the top steering code). Every normal-mode code keeps mu at 1.263 or more there.
 
-detmc decides at all six crossings, with the healthy code-0 step before its search. Its nominal upper
-figure (threshold plus 3 sigma of noise) is 5.30 to 5.86 mV, above the 5.3 mV limit of the
-`detmc_thr_below_step` row at every crossing but ss_hot_bcs (5.298 mV), which is in `signoff/pending`.
+detmc decides at all six crossings in 5 to 7 trials, with the band capacitor across stage 1 and the
+three-cycle auto-zero. Its nominal upper figure (threshold plus 3 sigma of noise) is 4.76 to 5.24 mV
+against the 5.2 mV limit of the `detmc_thr_below_step` row, over it only at ff_cold_wcs (5.235 mV), and
+its lower figure is 1.97 to 2.50 mV against at least 1 mV. These are nominal samples, and the row
+itself judges 50 mismatch samples at ss_hot.
