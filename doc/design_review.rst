@@ -457,9 +457,11 @@ Review of revision 3
      - At 0.76 s per ns of sequence, six testmode runs of a 0.69 us deck would nearly fill 100
        CPU-minutes, and drawing the bias and comparators as netlisted would double the device count.
      - The sequence is 0.736 us from TEST to DONE and XSPICE's step control is relaxed (``xtrtol``).
-       A run takes 9.6 minutes at ss_hot on one thread (``runs/testmode/time/ss_hot_two_core_ci.txt``),
-       and the 50 detmc samples of about 2 minutes are now the largest part of CI (pending row
-       ``detmc-time``). The drawn bias and comparators are not built yet.
+       A run took 9.6 minutes at ss_hot on one thread beside idle cores
+       (``runs/testmode/time/ss_hot_two_core_ci.txt``). detmc aims each search trial from the latch
+       input, so a sample takes about 78 s instead of about 2 minutes. The two-core CI run takes 86
+       minutes and 169 CPU-minutes, both over budget (pending rows ``detmc-time``, ``check-cpu`` and
+       ``ci-two-core``). The drawn bias and comparators are not built yet.
      - ``runs/testmode/time/``, ``time make check`` and the two-core CI run (``runs/ci/``)
    * - E4
      - medium

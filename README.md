@@ -29,8 +29,8 @@ A production test mode checks the four settings and each bank unit from DC pins 
 
 ## Results
 
-The figures below come from the whole `signoff run` of `.ci/run` on a clean clone at commit a60801d
-(`runs/ci/clean_clone_6cores.txt`), with twiga_core as its extracted layout and every other block as its
+The figures below come from the whole `signoff run` of `.ci/run` on a clean clone at commit b1b6199
+(`runs/ci/clean_clone_2cores.txt`), with twiga_core as its extracted layout and every other block as its
 schematic (hand-written netlists with junction areas). The test-mode runs are recorded under
 `runs/testmode/extracted/`, `runs/testmode/coverage_*` and `runs/detmc/`.
 
@@ -45,21 +45,21 @@ schematic (hand-written netlists with junction areas). The test-mode runs are re
 | Least mu, 0.05 to 30 GHz, codes and test bank states | at least 1 | 1.07 | 1.05 | 1.13 | 1.14 |
 | Detector difference between adjacent settings (mV) | at least 5 | 14.5 | 10.7 | 14.3 | 17.9 |
 | Test sequencer passes | 1 | 1 | 1 | 1 | 1 |
-| Smallest judged step (mV, `runs/testmode/extracted/`) | | 8.0 | 8.2 | 6.3 | 9.1 |
+| Smallest judged step (mV, `runs/testmode/extracted/`) | | 8.0 | 8.0 | 6.2 | 9.1 |
 | Start-up time after the supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Core current after start-up (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 |
 | Supply current, TEST low (mA) | at most 5.5 at tt | 2.35 |  |  |  |
 | Share of 50 mismatch samples meeting the gain and NF rows | at least 0.95 at ss_hot | | 1.00 | | |
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
 | Test fails with B0 stuck low (project row) | 0 | | 0 | | |
-| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 2.01 | | |
-| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.2 | | 6.64 (missed, pending) | | |
+| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 1.81 | | |
+| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.2 | | 6.03 (missed, pending) | | |
 | Model against transistors, top-setting gain at 7 GHz (dB, model bench) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 |
 | Input 1 dB compression, lowest setting, from the model (dBm, stretch) | at least -15 | -8.5 | -8.6 | -10.1 | -9.6 |
 | Sequencer bench failures (RTL in Icarus) | 0 | 0 | | | |
 | Unknown outputs after reset, TEST high and low (RTL in Icarus) | 0 | 0 | | | |
 | Routing and DRC violations of the routed sequencer | 0 | 0 | | | |
-| Worst setup or hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 0.37 (slow), 0.10 (fast) | | | |
+| Worst setup or hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 0.36 (slow), 0.09 (fast) | | | |
 
 The supply current with TEST low is 2.35 mA at tt, down from 2.37 mA. The DET buffer draws 12 uA
 more, and the comparators' output latches no longer rest at their midpoint, which saved 53 uA.
@@ -123,14 +123,15 @@ comes from the extracted core, the schematic or the model.
 | Budget | Limit | Measured | Run |
 |---|---|---|---|
 | TEST high to DONE | at most 0.8 us | 0.736 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 751 ns, TEST at 15 ns) |
-| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.6 minutes in the two-core CI run | `runs/testmode/time/ss_hot_two_core_ci.txt` |
-| A detmc sample at ss_hot | at most 45 s | 76 to 145 s with the load, two side by side on two cores (4 to 6 search trials, 341 to 401 ns) | `runs/detmc/search_ss_hot.txt` |
-| `time make check` | at most 120 CPU-minutes | 202 CPU-minutes for the whole `.ci/run` on six cores | `runs/ci/clean_clone_6cores.txt` |
-| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | not finished when recorded; at least 70 minutes by its remaining runs | `runs/ci/clean_clone_2cores.txt` |
+| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.6 minutes in the first two-core CI run (0.676 us sequence, idle cores beside it); 16.3 minutes in the last one (0.736 us, six other simulations beside it) | `runs/testmode/time/ss_hot_two_core_ci.txt`, `runs/ci/clean_clone_2cores.txt` |
+| A detmc sample at ss_hot | at most 45 s | 64 to 140 s, mean 78 s, two side by side on two cores in the CI run (4 to 6 search trials) | `runs/detmc/ss_hot_50.txt`, `runs/detmc/search_ss_hot.txt` |
+| `time make check` | at most 120 CPU-minutes | 169 CPU-minutes for the whole `.ci/run` on two cores (202 before the aimed search) | `runs/ci/clean_clone_2cores.txt` |
+| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | 86.3 minutes, green | `runs/ci/clean_clone_2cores.txt` |
 
-The times depend strongly on the load. With seven to ten simulations sharing the 8 cores a testmode run
-took 17 to 22 minutes, and a detmc sample 5.2 minutes. The detmc samples are now the largest share of
-CI, so the missed budgets are in `signoff/pending` with their runs.
+The times depend strongly on the load, even on cores of their own. In the last two-core run six other
+simulations shared the machine for its first 50 minutes, and its testmode runs took 14 to 17 minutes
+against 9.0 to 9.7 minutes in the earlier run beside idle cores. Six testmode runs and 50 detmc samples
+make most of CI, so the missed budgets are in `signoff/pending` with their runs.
 
 ## Commands
 
@@ -196,7 +197,7 @@ specification at the four corners (tt, ss_hot, ss_cold, ff_cold). Its last line 
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 The locked limits are copied in `signoff/twiga.limits.toml` and must not be edited.
 In the last CI run twiga_core is SIGNOFF PASS and twiga is SIGNOFF OPEN: every locked row is met, and
-the one failing item is the project row `detmc_thr_below_step` (`runs/ci/clean_clone_6cores.txt`).
+the one failing item is the project row `detmc_thr_below_step` (`runs/ci/clean_clone_2cores.txt`).
 
 Other tools used: ngspice 45, Icarus Verilog 13 with its libvvp (for d_cosim and the sequencer's
 benches), Yosys, KLayout (for the kit's PCells), OpenROAD-flow-scripts under `$FLOW_HOME` (for the

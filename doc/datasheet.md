@@ -82,7 +82,7 @@ block with no layout, which in twiga.toml is every block but the core.
 | S11 from 6.75 to 7.25 GHz, the three other settings (dB) | at most -6 | -10.40 | -10.15 | -10.00 | -10.68 | extracted core | 1 | met on the schematic |
 | Smallest gain step between adjacent settings (dB) | at least 2.25 | 3.01 | 2.94 | 2.70 | 3.02 | extracted core | 1 | met on the schematic |
 | Largest gain step between adjacent settings (dB) | at most 3.75 | 3.18 | 3.12 | 3.18 | 3.14 | extracted core | 1 | met on the schematic |
-| Smallest detector difference between adjacent settings, -25 dBm tone (mV) | at least 5 | 14.49 | 10.74 | 14.34 | 17.92 | extracted core | 1 | met on the schematic |
+| Smallest detector difference between adjacent settings, -25 dBm tone (mV) | at least 5 | 14.65 | 10.85 | 14.70 | 18.04 | extracted core | 1 | met on the schematic |
 | Test sequencer passes (1) on the whole circuit | at least 1 | 1 | 1 | 1 | 1 | extracted core | 1 | met on the schematic |
 | Share of mismatch samples meeting gain_top and nf at ss_hot | at least 0.95 at ss_hot |  | 1 |  |  | extracted core | 1 | met on the schematic |
 | Supply current with TEST low (mA) | at most 5.5 at tt | 2.35 |  |  |  | extracted core | 1 | met on the schematic |
@@ -94,22 +94,22 @@ block with no layout, which in twiga.toml is every block but the core.
 | Self-checking sequencer bench, failures | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
 | Icarus reset test, unknown outputs | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
 | Routed sequencer, DRC and routing violations | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
-| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 at tt | 0.37 |  |  |  | RTL | 1 | met |
-| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.10 |  |  |  | RTL | 1 | met |
+| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 at tt | 0.36 |  |  |  | RTL | 1 | met |
+| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.09 |  |  |  | RTL | 1 | met |
 | Test sequencer fails (0) with steering line S0 stuck high | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
 | Test sequencer fails (0) with bank line B0 stuck low | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
-| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 2.01 |  |  | schematic | 1 | met on the schematic |
-| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.3 at ss_hot |  | 6.64 |  |  | schematic | 1 | missed on the schematic |
+| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 1.81 |  |  | schematic | 1 | met on the schematic |
+| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.2 at ss_hot |  | 6.03 |  |  | schematic | 1 | missed on the schematic |
 | Core voltage gain OUT/G at 7 GHz, top code, RD and mixer load, extracted core (dB) | at least 3 | 5.03 | 4.09 | 3.21 | 5.35 | extracted core | 2 | met |
 
 Runs:
 
-1. `signoff run signoff/twiga.toml` of 2026-12-25 03:04 UTC on commit b291604, verdict OPEN, in /work/ci/run.sLJQ/twiga/build/signoff/twiga.
-2. `signoff run signoff/twiga_core.toml` of 2026-12-25 03:04 UTC on commit b291604, verdict PASS, in /work/ci/run.sLJQ/twiga/build/signoff/twiga_core.
+1. `signoff run signoff/twiga.toml` of 2026-12-25 07:55 UTC on commit 4b2ebd7, verdict OPEN, in /work/ci/two2.Ljdf/twiga/build/signoff/twiga.
+2. `signoff run signoff/twiga_core.toml` of 2026-12-25 07:56 UTC on commit 4b2ebd7, verdict PASS, in /work/ci/two2.Ljdf/twiga/build/signoff/twiga_core.
 
 Rows that are not met or were not run, with the reasons from `signoff/pending`:
 
-- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 6.64 mV (mean plus 3 sigma over 50 samples at ss_hot, runs/detmc/ss_hot_50.txt) against 5.3 mV: the faster comparator's noise estimate is about 0.5 mV against 0.23 mV before, because stage 1's gain to the latch fell from 75 to 40, and the sample spread of the upper figure is 0.39 mV; the limit itself fell from 5.8 mV, because the smallest judged step is now 6.30 mV (ss_cold, code 1); a first stage with the new speed and the old noise is not built yet.
+- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 6.03 mV (mean plus 3 sigma over 50 samples at ss_hot in the two-core CI run, runs/detmc/ss_hot_50.txt) against 5.2 mV, down from 6.64 mV before (runs/ci/clean_clone_6cores.txt): two thirds of the noise power is the detector's and a third lies above 100 MHz (runs/detmc/noise_band_ss_hot.txt); XCB1 across the stage 1 outputs with a three-cycle auto-zero narrows the band as far as the recovery allows (runs/cmp/band_sweep_ss_hot.txt) and the longer track removed most of the comparator's offset, but the noise estimate still varies by almost a factor of two between samples with the detector's conversion gain; the attempts are the faster comparator (6.64), and XCB1 with TRACK_CYCLES 4 (6.12 over 12 seeds, runs/detmc/band_track_12_ss_hot.txt; 6.03 over 50).
 
 ## Model per setting
 
@@ -139,30 +139,30 @@ model (`make model`, records in `runs/model/`). The records are all recorded in 
 
 Each corner's testmode run on the extracted core logs DET, HLO and HHI at every strobe. Strobes 1 to 4
 are codes 0 to 3, and strobes 5 to 7 are the bank units. The judged step is the step from the held
-level that the comparators see. Records in `runs/testmode/extracted/`, from `signoff sim signoff/twiga.toml testmode --corner C`, all recorded in commit 0b3fc76 of 2026-12-25.
+level that the comparators see. Records in `runs/testmode/extracted/`, from `signoff sim signoff/twiga.toml testmode --corner C`, all changed since commit 6adc747 of 2026-12-25.
 
 | Corner | DET, code 0 (V) | DET, code 3 (V) | Least setting step (mV) | Least judged step (mV) | Largest judged step (mV) | seq_pass |
 |---|---|---|---|---|---|---|
-| tt | 0.410 | 0.487 | 14.5 | 8.0 | 38.8 | 1 |
-| ss_hot | 0.248 | 0.308 | 10.7 | 8.2 | 31.0 | 1 |
-| ss_cold | 0.202 | 0.276 | 14.3 | 6.3 | 41.1 | 1 |
-| ff_cold | 0.579 | 0.673 | 17.9 | 9.1 | 41.8 | 1 |
+| tt | 0.410 | 0.487 | 14.7 | 8.0 | 38.9 | 1 |
+| ss_hot | 0.248 | 0.308 | 10.9 | 8.0 | 31.1 | 1 |
+| ss_cold | 0.202 | 0.276 | 14.7 | 6.2 | 41.0 | 1 |
+| ff_cold | 0.579 | 0.673 | 18.0 | 9.1 | 41.5 | 1 |
 
 ## Test coverage
 
-The faults that the test is meant to catch, each run once through the testmode sequence at ss_hot by `make coverage` (recorded in commit 1fd7707 of 2026-12-25, tree 0b3fc76). A fault is caught when seq_pass is 0 while the fault-free run on the same netlists passes. Rows marked schematic core
+The faults that the test is meant to catch, each run once through the testmode sequence at ss_hot by `make coverage` (recorded in commit 69a7297 of 2026-12-25, tree b1b6199). A fault is caught when seq_pass is 0 while the fault-free run on the same netlists passes. Rows marked schematic core
 ran with the hand-written core, because their fault is a patch to the core's netlist. An escape is a
 fault that the test passes.
 
 | Fault | Bench | seq_pass | fail_code | Least judged step (mV) | Outcome | Record |
 |---|---|---|---|---|---|---|
-| no fault | testmode | 1 | 0 | 8.17 | passes | `runs/testmode/coverage_none_ss_hot.txt` |
-| no fault, schematic core | testmode | 1 | 0 | 9.08 | passes | `runs/testmode/coverage_none_schematic_ss_hot.txt` |
-| steering line S0 stuck high | testmode_stuck | 0 | 3 | 0.75 | caught | `runs/testmode/coverage_stuck_steering_ss_hot.txt` |
-| bank line B0 stuck low | testmode_bank | 0 | 3 | 0.30 | caught | `runs/testmode/coverage_stuck_bank_ss_hot.txt` |
-| load cascode of segment 2 open, schematic core | testmode | 0 | 1 | 2.12 | caught | `runs/testmode/coverage_open_segment_ss_hot.txt` |
-| bias block supply open | testmode |  |  |  | no result: /work/main/runs/testmode/coverage_dead_bias_ss_hot.txt: no seq_pass, fail_code (did the run finish?) | `runs/testmode/coverage_dead_bias_ss_hot.txt` |
-| DET buffer supply open | testmode | 0 | 1 | 0.83 | caught | `runs/testmode/coverage_dead_detector_ss_hot.txt` |
+| no fault | testmode | 1 | 0 | 8.02 | passes | `runs/testmode/coverage_none_ss_hot.txt` |
+| no fault, schematic core | testmode | 1 | 0 | 8.91 | passes | `runs/testmode/coverage_none_schematic_ss_hot.txt` |
+| steering line S0 stuck high | testmode_stuck | 0 | 3 | 0.35 | caught | `runs/testmode/coverage_stuck_steering_ss_hot.txt` |
+| bank line B0 stuck low | testmode_bank | 0 | 3 | 0.09 | caught | `runs/testmode/coverage_stuck_bank_ss_hot.txt` |
+| load cascode of segment 2 open, schematic core | testmode | 0 | 1 | 1.97 | caught | `runs/testmode/coverage_open_segment_ss_hot.txt` |
+| bias block supply open | testmode | 0 | 0 | -3.03 | caught | `runs/testmode/coverage_dead_bias_ss_hot.txt` |
+| DET buffer supply open | testmode | 0 | 1 | 0.36 | caught | `runs/testmode/coverage_dead_detector_ss_hot.txt` |
 
 ## Plots
 
@@ -182,7 +182,7 @@ NF against frequency at the top setting, per corner. Python model, from `runs/mo
 
 ![Detector levels at each strobe of the test, per corner](detector.png)
 
-Detector levels at each strobe of the test, per corner. Extracted core, testmode runs in `runs/testmode/extracted/` (all recorded in commit 0b3fc76 of 2026-12-25).
+Detector levels at each strobe of the test, per corner. Extracted core, testmode runs in `runs/testmode/extracted/` (all changed since commit 6adc747 of 2026-12-25).
 
 ![Layout of twiga_core](twiga_core_layout.png)
 
