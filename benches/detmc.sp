@@ -108,7 +108,8 @@ alter @vstrb2[pulse] = [ 0 $&supply $&t_search $&ramp $&ramp $&width $&strobe_pe
 echo "trial amp_v step_mv clo chi hlo_mv aim_mv regen_ps" > detmc_trials.txt
 
 * Search settings. The aiming constants come from the seeds at ss_hot in
-* runs/detmc/search_ss_hot.txt. AIM rises by 33.7 to 36.7 mV for each mV of step, and the latch
+* runs/detmc/search_ss_hot.txt, on the comparator before XCB1. There AIM rose by 33.7 to 36.7 mV
+* for each mV of step, and 31.8 to 37.0 on the 50 seeds of runs/detmc/ss_hot_50.txt. The latch
 * threshold lies at -10 to 10 mV of AIM. Between the zero trial and 30 mV from that threshold REGEN
 * grows by about 110 ps for each e-fold that the distance shrinks (93 to 102 ps within 60 mV). The
 * search's DET gain is 0.97 to 1.12 times what the healthy step gives, and DET lags by about 5 % of

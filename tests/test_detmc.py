@@ -352,3 +352,13 @@ def test_deck_waits_follow_the_sequencer(deck_name):
         used = re.search(pattern, deck, re.MULTILINE)
         assert default and used, name
         assert int(used.group(1)) == int(default.group(1)), name
+
+
+@pytest.mark.parametrize("module", ["twiga.cmp_recovery", "twiga.cmp_overdrive"])
+def test_comparator_benches_auto_zero_as_the_sequencer(module):
+    # AZ falls a clock before each later hold, so the sequence gives TRACK_CYCLES - 1 cycles
+    rtl = (ROOT / "rtl" / "twiga_ctrl.sv").read_text()
+    track = int(re.search(r"parameter int TRACK_CYCLES\s*=\s*(\d+)", rtl).group(1))
+    source = (ROOT / (module.replace(".", "/") + ".py")).read_text()
+    defaults = re.findall(r'"--naz", type=int, default=(\d+)', source)
+    assert defaults and all(int(naz) == track - 1 for naz in defaults)

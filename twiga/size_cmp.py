@@ -14,12 +14,14 @@ PMOS_AVT = 2.2e-3 * 1e-6
 RPPD_SHEET = 260.0     # ohm/sq at w=0.5u
 CMIM_AREA = 1.5e-3     # F/m2
 
-# After a comparison DET is still settling when the two-cycle auto-zero ends, and the level
-# that store 1 keeps lags DET by about the stage 1 pole plus the RC of store 1 and its reset
-# switches. The threshold moves by that lag times DET's slope, so stage 1 runs at a high
-# current into a low load and store 1 is small. The schematic lag is 0.48 ns at ss_hot
+# After a comparison DET is still settling when the auto-zero ends, and the level that store 1
+# keeps lags DET by about the stage 1 pole plus the RC of store 1 and its reset switches. The
+# threshold moves by that lag times DET's slope, so stage 1 runs at a high current into a low
+# load and store 1 is small. Without band1 the schematic lag was 0.48 ns at ss_hot
 # (runs/cmp/overdrive_ss_hot.txt), against 20.9 ns for the 24 uA stage with its 200 fF store
-# and 50 fF band capacitor (runs/cmp/overdrive_ss_hot_before.txt).
+# and 50 fF band capacitor (runs/cmp/overdrive_ss_hot_before.txt). band1 slows the differential
+# pole again, and band1 is the largest value whose recovery stays below 0.2 mV with the
+# three-cycle auto-zero (runs/cmp/band_sweep_ss_hot.txt).
 DESIGN = {
     "bias": 1e-6,              # one VBD sink unit at tt
     "bias_units": 4,           # bias branch, always on

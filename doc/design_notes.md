@@ -417,7 +417,7 @@ cycle counts as the RTL defaults (`tests/test_detmc.py` compares them).
 
 ## The comparator's first stage held the last comparison
 
-On the short sequence every comparison after the first gets two cycles of auto-zero. The first stage of
+On the first short sequence (TRACK_CYCLES 3) every comparison after the first got two cycles of auto-zero. The first stage of
 the old comparator settled with about 8 ns (a 24 uA tail into 25 kohm loads, a 200 fF store and a
 50 fF band capacitor), so after the 60 mV code-0 comparison it still held 3.5 mV referred to the input
 at the next hold at ss_hot, and a decision 0.1 mV above the threshold came out wrong

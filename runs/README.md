@@ -43,6 +43,6 @@ schematic.
 | model/attempts.md | `signoff sim signoff/twiga.toml model --corner C` | the rounds of the model against the transistors, with what changed in each |
 | model/fault_rd_length_from_width.txt | `signoff sim` on a patched copy (tests/faults/rd_length_from_width.patch) | the model fault: model_gain missed at the four corners |
 | cmp/recovery_<corner>.txt | `signoff sim benches/blocks.toml cmp_recovery --corner C --schematic` | the low comparator in the test sequence with three auto-zero cycles: p60_own_mv and m5_own_mv are its own threshold shift after a 60 mV and a 5 mV decision, while p60_join_mv and m5_join_mv are what the track-and-hold leaves between DET and HLO at the end of the auto-zero |
-| cmp/overdrive_<corner>.txt | `signoff sim benches/blocks.toml cmp_overdrive --corner C --schematic` | the low comparator alone from ideal sources: residue after a 60 mV comparison, the lag behind a moving DET, and its supply current with TEST low (idle_ua) |
+| cmp/overdrive_<corner>.txt | `signoff sim benches/blocks.toml cmp_overdrive --corner C --schematic`, on the comparator before XCB1 with two auto-zero cycles (not run since) | the low comparator alone from ideal sources: residue after a 60 mV comparison, the lag behind a moving DET, and its supply current with TEST low (idle_ua) |
 | cmp/*_before.txt | the same benches on the comparator of commit 1038334 | the 8 ns stage 1 pole that left 3.5 mV after two auto-zero cycles |
 | cmp/idd_tt.txt | `signoff sim signoff/twiga.toml idd --corner tt` | the supply current with TEST low before and after the comparator's output latch was given a state |
