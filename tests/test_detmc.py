@@ -17,9 +17,24 @@ HEADER = "trial amp_v step_mv clo chi hlo_mv aim_mv regen_ps\n"
 A0 = 0.0398                                    # the held tone, code 0's amplitude
 HEALTHY = (A0, 12.0, 1, 0, 4.3, 350.0, 860.0)  # the code-0 step strobed before the search
 
-# the deck's search settings
-DECK = dict(resolution=0.1, strobes_max=12, margin=0.02, confidence=0.02, reach=5.0, lag=0.05, healthy_ratio=1.04,
-            aim_gain=35.0, aim_prior=0.0, aim_spread=5.0, regen_tau=110.0, regen_near=30.0, amp_large=0.06)
+# the search settings, read from the deck's own lets so that this copy of the search follows it
+DECK_LETS = dict(resolution="resolution_mv", strobes_max="strobes_max", margin="margin_mv",
+                 confidence="confidence_mv", reach="reach_mv", lag="lag", healthy_ratio="healthy_ratio",
+                 aim_gain="aim_gain", aim_prior="aim_prior_mv", aim_spread="aim_spread_mv",
+                 regen_tau="regen_tau_ps", regen_near="regen_near_mv", amp_large="amp_large")
+
+
+def deck_settings():
+    text = (ROOT / "benches" / "detmc.sp").read_text()
+    settings = {}
+    for key, name in DECK_LETS.items():
+        found = re.findall(rf"^let {name} = (-?[0-9.]+)$", text, re.MULTILINE)
+        assert len(found) == 1, name
+        settings[key] = int(found[0]) if key == "strobes_max" else float(found[0])
+    return settings
+
+
+DECK = deck_settings()
 
 
 def row(kind, values):
