@@ -123,7 +123,7 @@ comes from the extracted core, the schematic or the model.
 | Budget | Limit | Measured | Run |
 |---|---|---|---|
 | TEST high to DONE | at most 0.8 us | 0.736 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 751 ns, TEST at 15 ns) |
-| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.6 minutes in the first two-core CI run (0.676 us sequence, idle cores beside it); 16.3 minutes in the last one (0.736 us, six other simulations beside it) | `runs/testmode/time/ss_hot_two_core_ci.txt`, `runs/ci/clean_clone_2cores.txt` |
+| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.65 minutes (0.736 us sequence) in the two-core CI run of 0802492 beside idle cores; 16.3 minutes in that of b1b6199 with six other simulations beside it | `runs/ci/clean_clone_2cores_0802492.txt`, `runs/ci/clean_clone_2cores.txt` |
 | A detmc sample at ss_hot | at most 45 s | 64 to 140 s, mean 78 s, two side by side on two cores in the CI run (4 to 6 search trials) | `runs/detmc/ss_hot_50.txt`, `runs/detmc/search_ss_hot.txt` |
 | `time make check` | at most 120 CPU-minutes | 169 CPU-minutes for the whole `.ci/run` on two cores (202 before the aimed search) | `runs/ci/clean_clone_2cores.txt` |
 | `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | 86.3 minutes, green | `runs/ci/clean_clone_2cores.txt` |

@@ -5,3 +5,4 @@
 | clean_clone_6cores.txt | `.ci/run` on a clean clone with an empty HOME, pinned to six cores | green (exit 0): twiga is SIGNOFF OPEN with the detmc upper row in `signoff/pending`, twiga_core SIGNOFF PASS; 36.8 minutes wall and 202 CPU-minutes (200.9 user, 1.2 system), of which `make check` took 2174 s wall |
 | clean_clone_2cores.txt | the same, pinned to cores 0 and 1, on commit b1b6199 | green (exit 0): twiga SIGNOFF OPEN with only the detmc upper row failing, as pending, twiga_core SIGNOFF PASS; 86.3 minutes wall and 168.9 CPU-minutes, with other simulations on the other six cores for its first 50 minutes |
 | clean_clone_2cores_5f11593.txt | the same on commit 5f11593 | the first two-core attempt, recorded unfinished after 29 minutes |
+| clean_clone_2cores_0802492.txt | the same on commit 0802492, beside idle cores | recorded unfinished after 34 minutes: the four testmode corners passed in 9.7 to 12.9 minutes each, ss_hot in 9.65 |
