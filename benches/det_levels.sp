@@ -19,7 +19,7 @@ Xlg a rfin lg_coil
 Xpad rfin 0 pad_esd
 
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.1040
+Vthlo thlo_s 0 0.1033
 Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k

@@ -93,7 +93,7 @@ VDD vdd 0 {vdd}
 
 * thresholds as the tester sets them, through 1 kohm
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.1040
+Vthlo thlo_s 0 0.1033
 Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k

@@ -19,11 +19,11 @@ Xpad rfin 0 pad_esd
 
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
 * The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
-* node takes about 0.87 of each difference and the hold switch adds its pedestal, so HLO sits 3.8
-* to 5.7 mV and HHI about 106 mV above the held level at ss_hot; the low comparison flips near a
-* 3.1 mV step (benches/detmc.sp), between a zero step and the smallest judged step.
+* node takes about 0.84 of each difference, so THLO - THREF = 3.3 mV puts the low comparison's
+* flip near a 3.1 mV step at ss_hot (benches/detmc.sp), midway between a zero step and the
+* smallest judged step (6.22 mV, ss_cold code 1); HHI sits about 100 mV above the held level.
 Vthref thref_s 0 0.1
-Vthlo thlo_s 0 0.1040
+Vthlo thlo_s 0 0.1033
 Vthhi thhi_s 0 0.22
 Rthref thref_s thref 1k
 Rthlo thlo_s thlo 1k

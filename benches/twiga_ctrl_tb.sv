@@ -4,8 +4,8 @@
 
 module twiga_ctrl_tb;
 
-    // tester thresholds above THREF (benches/tester.spice: THREF 0.1, THLO 0.1040, THHI 0.22 V)
-    localparam real THRESHOLD_LOW_MV  = 4.0;
+    // tester thresholds above THREF (benches/tester.spice: THREF 0.1, THLO 0.1033, THHI 0.22 V)
+    localparam real THRESHOLD_LOW_MV  = 3.3;
     localparam real THRESHOLD_HIGH_MV = 120.0;
 
     // DONE rises on this edge of those that see TEST high: 2 synchroniser edges and IDLE, then code 0
@@ -36,15 +36,15 @@ module twiga_ctrl_tb;
     typedef enum int {TT, SS_HOT, SS_COLD, FF_COLD} corner_t;
     real zero_level_mv [4] = '{393.98, 235.69, 182.78, 559.06};
     real steering_mv [4][4] = '{
-        '{15.8955,  7.9741, 15.8740, 33.5607},   // tt
-        '{12.0064,  8.0192, 13.8532, 26.8511},   // ss_hot
-        '{19.1664,  6.2238, 10.1206, 28.5728},   // ss_cold
-        '{19.4938,  9.0526, 19.3484, 41.5413}};  // ff_cold
+        '{15.8954,  7.9737, 15.8737, 33.5603},   // tt
+        '{12.0063,  8.0188, 13.8529, 26.8506},   // ss_hot
+        '{19.1661,  6.2241, 10.1213, 28.5720},   // ss_cold
+        '{19.4937,  9.0523, 19.3482, 41.5409}};  // ff_cold
     real bank_mv [4][3] = '{                     // units 0, 1, 2
-        '{14.9635, 24.2578, 38.8639},
-        '{12.5559, 19.9319, 31.1129},
-        '{15.7551, 25.2958, 40.9861},
-        '{14.8902, 24.8442, 40.9395}};
+        '{14.9631, 24.2573, 38.8631},
+        '{12.5554, 19.9313, 31.1119},
+        '{15.7546, 25.2950, 40.9853},
+        '{14.8898, 24.8437, 40.9389}};
 
     // Analog model. The record fixes each judged step, and a sum of one term a line reproduces all seven:
     // code 0 adds the all-dumped level, a low S_k adds the step of the code that moves it (S2 code 1,

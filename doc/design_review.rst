@@ -300,9 +300,9 @@ testmode at the four corners, detmc over 50 seeds and at the crossings, and the 
    * - 8
      - With THLO - THREF at 2.5 mV the threshold stood 0.34 mV above a zero step after three sigma of
        mismatch and noise, against the 1 mV of its row.
-     - THLO - THREF is 4.0 mV, which puts the threshold near 3.1 mV, midway between a zero step and
-       the smallest judged step. The upper row's limit is that step less 1 mV, from the runs of this
-       circuit.
+     - THLO - THREF is 3.3 mV, which puts the threshold near 3.0 mV at ss_hot, midway between a zero
+       step and the smallest judged step (6.22 mV). The upper row's limit is that step less 1 mV, from
+       the runs of this circuit. The upper row still misses (5.41 against 5.2 mV) and is pending.
      - detmc rows ``detmc_thr_above_zero`` and ``detmc_thr_below_step``
    * - 9
      - Gear integration in the tester read the detector's steps about a tenth low at the step size

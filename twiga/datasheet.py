@@ -464,7 +464,7 @@ compares DET with HLO and HHI. A comparison passes when CLO is high and CHI is l
 from the held level lies between THLO - THREF and THHI - THREF. With the steering held at code 3 each bank
 unit is then judged on its own, against a fresh track and hold. PASS is high only when every comparison
 passes, FAIL_CODE keeps the first failing code (a failing bank unit k reads as code 3 - k) and DONE rises
-after the last comparison. The testmode bench drives THREF = 0.1 V, THLO = 0.104 V and THHI = 0.22 V
+after the last comparison. The testmode bench drives THREF = 0.1 V, THLO = 0.1033 V and THHI = 0.22 V
 through 1 kohm each.
 
 Every comparison is a difference taken through the same follower, so the detector's static offset and its

@@ -544,3 +544,26 @@ difference is 0.08 mV, because the path of a search moves the threshold a little
 the first search pause (251 ns) took 62 and 73 s in the two runs that timed it, so the 45 s budget
 cannot be met by the search. The runs and their times are in `runs/detmc/search_ss_hot.txt`. At the
 six crossings the search decides in 5 to 7 trials (`runs/crossings/detmc_aimed.txt`).
+
+## The low threshold drifted above the middle of the gap
+
+The band capacitor and the three-cycle auto-zero moved the comparator's offset against HLO's step, and
+the effective low threshold with THLO - THREF = 4.0 mV rose from 3.1 to 3.67 mV at ss_hot, while the
+shorter sequence brought the smallest judged step down to 6.22 mV (ss_cold, code 1). The threshold no
+longer sat midway, and the upper detmc row missed by 0.83 mV while the lower one kept 0.81 mV to spare.
+THLO - THREF is now 3.3 mV. Over 50 seeds the threshold is 3.04 mV with a sigma of 0.13 mV, the upper
+row reads 5.41 mV against 5.2 and the lower 1.19 against 1 (`runs/detmc/thlo_50_ss_hot.txt`). The
+testmode runs at the four corners still pass, with the same steps (`runs/testmode/extracted`).
+
+What is left of the miss is the noise estimate's spread between samples. The deck's noise analysis
+runs with ZERO high, where the wideband noise of XRBG on the isolated follower gate leads; with ZERO
+low, as in the search's hold and decisions, the replica's low-pass resistor and the first stage lead,
+at about the same total. Both follow the detector's gain, and that gain varies between samples with
+the first stage's offset: where DI - DM is -40 to -50 mV, XGB has only 67 to 78 mV of drain headroom
+at the zero level and the healthy step falls to 7 to 9 mV, against 13 to 14 mV where the offset is
+positive. A front end at twice the first-stage current with a quieter replica low-pass cut the ZERO-low
+noise by 3 to 13 % on three seeds but not the deck's estimate, and lowered the healthy step
+(`runs/detmc/frontend_12_ss_hot.txt`). A drop of 0.3 V across the second-stage load instead of 0.4 V, for
+more headroom, is refused by the sizing: the stage is then too narrow for the top code at ff_cold. The fix that fits is
+an offset-cancelled second stage, whose headroom no longer depends on the first stage's offset; it is
+not built.
