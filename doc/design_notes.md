@@ -564,6 +564,8 @@ at the zero level and the healthy step falls to 7 to 9 mV, against 13 to 14 mV w
 positive. A front end at twice the first-stage current with a quieter replica low-pass cut the ZERO-low
 noise by 3 to 13 % on three seeds but not the deck's estimate, and lowered the healthy step
 (`runs/detmc/frontend_12_ss_hot.txt`). A drop of 0.3 V across the second-stage load instead of 0.4 V, for
-more headroom, is refused by the sizing: the stage is then too narrow for the top code at ff_cold. The fix that fits is
-an offset-cancelled second stage, whose headroom no longer depends on the first stage's offset; it is
-not built.
+more headroom, is refused by the sizing: the stage is then too narrow for the top code at ff_cold. More gain does not
+help either: with stage 2 at 1.2 times the gain the smallest judged step grows from 6.22 to 7.48 mV,
+but the span between the two detmc figures grows as much, and the window stays 0.12 mV short of it
+(`runs/detmc/gain_12_ss_hot.txt`). The fix that fits is an offset-cancelled second stage, whose
+headroom no longer depends on the first stage's offset; it is not built.
