@@ -69,10 +69,10 @@ TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 736 ns after TEST. Th
 is 6.22 mV (ss_cold, code 1, `runs/testmode/extracted/testmode_ss_cold.txt`), and the upper detmc
 limit is that step less 1 mV, rounded down to 5.2 mV. The tester integrates
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
-Against runs with every phase four times longer at ss_hot and ss_cold, the steering steps of codes 2
-and 3 read 10.7 and 16.6 mV low at ss_cold, code 3 reads 3.1 mV low at ss_hot and the bank steps 0.5 to
-1.3 mV low (`runs/testmode/residual.md`), so DET is still settling at the steering strobes, and the
-residual stays in `signoff/pending`. OUT itself reaches 90 % of
+Against runs with every phase four times longer at the four corners, code 3's steering step reads
+6.5, 3.1, 16.6 and 6.3 mV low at tt, ss_hot, ss_cold and ff_cold, and the bank steps 0.2 to 1.3 mV low
+(`runs/testmode/residual.md`), so DET is still settling at the steering strobes, and the residual
+stays in `signoff/pending`. OUT itself reaches 90 % of
 a steering step only 21 to 33 ns after the move (`runs/det/det_levels.txt`), against a wait of 30 ns.
 
 `make coverage` runs the test's fault list at ss_hot (`runs/testmode/coverage.md`). It catches a stuck

@@ -23,7 +23,7 @@ schematic.
 | testmode/extracted/stall_50ns_ss_hot.txt | the same, on the detector's first cut | ngspice found no time step in the mixer-load fixture at 50 ns |
 | testmode/fixture_stall_ss_hot.txt | `signoff sim benches/blocks.toml fixture_stall --corner ss_hot` with the old and the new fixture, a hand-run copy of the dead-bias deck and hand-run variants of the fixture | the fixture alone stops at 481 ns with its rhigh's substrate pin on VSS and runs 1.7 us with the pin on the bias node |
 | testmode/extracted/testmode_ss_hot_fixture_on_bias.txt | `signoff sim signoff/twiga.toml testmode --corner ss_hot` | the short sequence with the new fixture, against testmode_ss_hot.txt |
-| testmode/residual/, testmode/residual.md | the steps of `make residual` run one by one at ss_hot and ss_cold: `signoff sim signoff/twiga.toml testmode` (build/tm4b) and `signoff sim benches/blocks.toml testmode_paced` (build/paced_new), then `python3 -m twiga.residual` on those folders | the judged steps of the 0.736 us sequence against runs with every phase four times longer; tt and ff_cold have no paced run of this circuit |
+| testmode/residual/, testmode/residual.md | `make residual` at tt, ss_hot, ss_cold and ff_cold on the tree of 7691974 (THLO 0.1033 V; the paced bench does not use THLO in its steps) | the judged steps of the 0.736 us sequence against runs with every phase four times longer |
 | testmode/residual/testmode_paced_ss_hot.txt | `signoff sim benches/blocks.toml testmode_paced --corner ss_hot` with the mended mixer-load fixture | the paced run at ss_hot, which used to stop at 591 ns, and its residuals against testmode/extracted/testmode_ss_hot_fixture_on_bias.txt |
 | det/det_levels.txt | `signoff sim benches/blocks.toml det_levels --corner ss_hot,tt,ss_cold,ff_cold -j 4` | OUT's DC level and tone in each state of the sequence on the extracted core, and its step after a steering move (10 to 90 % in 20 to 33 ns) |
 | det/det_settle_ss_hot_before.txt | `signoff sim benches/blocks.toml det_settle --corner ss_hot` | the detector of commit 716dfc1 on the short sequence with OUT driven from recorded levels: residuals up to 101 mV |
