@@ -29,8 +29,8 @@ A production test mode checks the four settings and each bank unit from DC pins 
 
 ## Results
 
-The figures below come from the whole `signoff run` of `.ci/run` on a clean clone at commit b1b6199
-(`runs/ci/clean_clone_2cores.txt`), with twiga_core as its extracted layout and every other block as its
+The figures below come from the whole `signoff run` of `.ci/run` on a clean clone at commit 5a17866
+(`runs/ci/clean_clone_2cores_5a17866.txt`), with twiga_core as its extracted layout and every other block as its
 schematic (hand-written netlists with junction areas). The test-mode runs are recorded under
 `runs/testmode/extracted/`, `runs/testmode/coverage_*` and `runs/detmc/`.
 
@@ -52,8 +52,8 @@ schematic (hand-written netlists with junction areas). The test-mode runs are re
 | Share of 50 mismatch samples meeting the gain and NF rows | at least 0.95 at ss_hot | | 1.00 | | |
 | Test fails with S0 stuck high (project row) | 0 | | 0 | | |
 | Test fails with B0 stuck low (project row) | 0 | | 0 | | |
-| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 1.81 | | |
-| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.2 | | 6.03 (missed, pending) | | |
+| Effective low threshold, mean less 3 sigma with noise (mV, project row) | at least 1 | | 1.19 | | |
+| Effective low threshold, mean plus 3 sigma with noise (mV, project row) | at most 5.2 | | 5.41 (missed, pending) | | |
 | Model against transistors, top-setting gain at 7 GHz (dB, model bench) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 |
 | Input 1 dB compression, lowest setting, from the model (dBm, stretch) | at least -15 | -8.5 | -8.6 | -10.1 | -9.6 |
 | Sequencer bench failures (RTL in Icarus) | 0 | 0 | | | |
@@ -67,7 +67,9 @@ more, and the comparators' output latches no longer rest at their midpoint, whic
 The test passes at every corner. The sequencer's waits are START 6, TRACK 4, ZERO_WAIT 4, WAIT 3,
 TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 736 ns after TEST. The smallest judged step
 is 6.22 mV (ss_cold, code 1, `runs/testmode/extracted/testmode_ss_cold.txt`), and the upper detmc
-limit is that step less 1 mV, rounded down to 5.2 mV. The tester integrates
+limit is that step less 1 mV, rounded down to 5.2 mV. The tester sets THLO - THREF to 3.3 mV, which
+puts the effective low threshold at 3.04 mV on average over 50 samples at ss_hot, midway between a
+zero step and that step (`runs/detmc/thlo_50_ss_hot.txt`). The tester integrates
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
 Against runs with every phase four times longer at the four corners, code 3's steering step reads
 6.5, 3.1, 16.6 and 6.3 mV low at tt, ss_hot, ss_cold and ff_cold, and the bank steps 0.2 to 1.3 mV low
@@ -123,14 +125,16 @@ comes from the extracted core, the schematic or the model.
 | Budget | Limit | Measured | Run |
 |---|---|---|---|
 | TEST high to DONE | at most 0.8 us | 0.736 us | `runs/testmode/extracted/testmode_<corner>.txt` (DONE at 751 ns, TEST at 15 ns) |
-| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.65 minutes (0.736 us sequence) in the two-core CI run of 0802492 beside idle cores; 16.3 minutes in that of b1b6199 with six other simulations beside it | `runs/ci/clean_clone_2cores_0802492.txt`, `runs/ci/clean_clone_2cores.txt` |
-| A detmc sample at ss_hot | at most 45 s | 64 to 140 s, mean 78 s, two side by side on two cores in the CI run (4 to 6 search trials) | `runs/detmc/ss_hot_50.txt`, `runs/detmc/search_ss_hot.txt` |
-| `time make check` | at most 120 CPU-minutes | 169 CPU-minutes for the whole `.ci/run` on two cores (202 before the aimed search) | `runs/ci/clean_clone_2cores.txt` |
-| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | 86.3 minutes, green | `runs/ci/clean_clone_2cores.txt` |
+| A testmode run at ss_hot on the extracted core, one thread | at most 11 minutes | 9.65 minutes (0.736 us sequence) in the two-core CI run of 0802492 beside idle cores; 16.3 minutes in that of b1b6199 with six other simulations beside it; 14.9 minutes in that of 5a17866 beside idle cores on a slower machine | `runs/ci/clean_clone_2cores_0802492.txt`, `runs/ci/clean_clone_2cores.txt`, `runs/ci/clean_clone_2cores_5a17866.txt` |
+| A detmc sample at ss_hot | at most 45 s | 64 to 140 s, mean 78 s, two side by side on two cores in the CI run of b1b6199 (4 to 6 search trials); 80 to 131 s, mean 104 s, in that of 5a17866 | `runs/detmc/ss_hot_50.txt`, `runs/detmc/search_ss_hot.txt`, `runs/ci/clean_clone_2cores_5a17866.txt` |
+| `time make check` | at most 120 CPU-minutes | 169 CPU-minutes for the whole `.ci/run` on two cores at b1b6199 (202 before the aimed search); 190.6 at 5a17866 on a slower machine | `runs/ci/clean_clone_2cores.txt`, `runs/ci/clean_clone_2cores_5a17866.txt` |
+| `.ci/run` on a clean clone pinned to two cores | at most 70 minutes | 86.3 minutes, green, at b1b6199; 97.6 minutes, green, at 5a17866 beside idle cores on a slower machine | `runs/ci/clean_clone_2cores.txt`, `runs/ci/clean_clone_2cores_5a17866.txt` |
 
-The times depend strongly on the load, even on cores of their own. In the last two-core run six other
-simulations shared the machine for its first 50 minutes, and its testmode runs took 14 to 17 minutes
-against 9.0 to 9.7 minutes in the earlier run beside idle cores. Six testmode runs and 50 detmc samples
+The times depend strongly on the load, even on cores of their own. In the two-core run of b1b6199 six
+other simulations shared the machine for its first 50 minutes, and its testmode runs took 14 to 17
+minutes against 9.0 to 9.7 minutes in the earlier run beside idle cores. The run of 5a17866 had the
+machine to itself, yet its pytest took 55 s against 25 and 44 s before and its testmode runs 13 to 15
+minutes, so the machine itself ran slower. Six testmode runs and 50 detmc samples
 make most of CI, so the missed budgets are in `signoff/pending` with their runs.
 
 ## Commands
@@ -197,7 +201,7 @@ specification at the four corners (tt, ss_hot, ss_cold, ff_cold). Its last line 
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 The locked limits are copied in `signoff/twiga.limits.toml` and must not be edited.
 In the last CI run twiga_core is SIGNOFF PASS and twiga is SIGNOFF OPEN: every locked row is met, and
-the one failing item is the project row `detmc_thr_below_step` (`runs/ci/clean_clone_2cores.txt`).
+the one failing item is the project row `detmc_thr_below_step` (`runs/ci/clean_clone_2cores_5a17866.txt`).
 
 Other tools used: ngspice 45, Icarus Verilog 13 with its libvvp (for d_cosim and the sequencer's
 benches), Yosys, KLayout (for the kit's PCells), OpenROAD-flow-scripts under `$FLOW_HOME` (for the

@@ -57,7 +57,7 @@ compares DET with HLO and HHI. A comparison passes when CLO is high and CHI is l
 from the held level lies between THLO - THREF and THHI - THREF. With the steering held at code 3 each bank
 unit is then judged on its own, against a fresh track and hold. PASS is high only when every comparison
 passes, FAIL_CODE keeps the first failing code (a failing bank unit k reads as code 3 - k) and DONE rises
-after the last comparison. The testmode bench drives THREF = 0.1 V, THLO = 0.104 V and THHI = 0.22 V
+after the last comparison. The testmode bench drives THREF = 0.1 V, THLO = 0.1033 V and THHI = 0.22 V
 through 1 kohm each.
 
 Every comparison is a difference taken through the same follower, so the detector's static offset and its
@@ -98,18 +98,18 @@ block with no layout, which in twiga.toml is every block but the core.
 | Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.09 |  |  |  | RTL | 1 | met |
 | Test sequencer fails (0) with steering line S0 stuck high | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
 | Test sequencer fails (0) with bank line B0 stuck low | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
-| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 1.81 |  |  | schematic | 1 | met on the schematic |
-| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.2 at ss_hot |  | 6.03 |  |  | schematic | 1 | missed on the schematic |
+| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 1.19 |  |  | schematic | 1 | met on the schematic |
+| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.2 at ss_hot |  | 5.41 |  |  | schematic | 1 | missed on the schematic |
 | Core voltage gain OUT/G at 7 GHz, top code, RD and mixer load, extracted core (dB) | at least 3 | 5.03 | 4.09 | 3.21 | 5.35 | extracted core | 2 | met |
 
 Runs:
 
-1. `signoff run signoff/twiga.toml` of 2026-12-25 07:55 UTC on commit 4b2ebd7, verdict OPEN, in /work/ci/two2.Ljdf/twiga/build/signoff/twiga.
-2. `signoff run signoff/twiga_core.toml` of 2026-12-25 07:56 UTC on commit 4b2ebd7, verdict PASS, in /work/ci/two2.Ljdf/twiga/build/signoff/twiga_core.
+1. `signoff run signoff/twiga.toml` of 2026-12-25 13:14 UTC on commit 5a17866, verdict OPEN, in /work/ci/two4.qwkt/twiga/build/signoff/twiga.
+2. `signoff run signoff/twiga_core.toml` of 2026-12-25 13:15 UTC on commit 5a17866, verdict PASS, in /work/ci/two4.qwkt/twiga/build/signoff/twiga_core.
 
 Rows that are not met or were not run, with the reasons from `signoff/pending`:
 
-- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 6.03 mV (mean plus 3 sigma over 50 samples at ss_hot in the two-core CI run, runs/detmc/ss_hot_50.txt) against 5.2 mV, down from 6.64 mV before (runs/ci/clean_clone_6cores.txt): two thirds of the noise power is the detector's and a third lies above 100 MHz (runs/detmc/noise_band_ss_hot.txt); XCB1 across the stage 1 outputs with a three-cycle auto-zero narrows the band as far as the recovery allows (runs/cmp/band_sweep_ss_hot.txt) and the longer track removed most of the comparator's offset, but the noise estimate still varies by almost a factor of two between samples with the detector's conversion gain; the attempts are the faster comparator (6.64), and XCB1 with TRACK_CYCLES 4 (6.12 over 12 seeds, runs/detmc/band_track_12_ss_hot.txt; 6.03 over 50).
+- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 5.41 mV (mean plus 3 sigma over 50 samples at ss_hot, runs/detmc/thlo_50_ss_hot.txt) against 5.2 mV, from 6.64 mV with the first faster comparator; two thirds of the noise power is the detector's (runs/detmc/noise_band_ss_hot.txt) and the noise estimate varies by almost a factor of two between samples, with the healthy step, because the stage 1 offset takes XGB towards triode at the zero level (runs/detmc/frontend_12_ss_hot.txt); the attempts are the faster comparator (6.64), XCB1 with TRACK_CYCLES 4 (6.03 over 50, runs/detmc/ss_hot_50.txt), and the low threshold moved back to the middle of the gap, THLO - THREF 3.3 mV (5.41, with the lower row at 1.19 against 1); a detector front end at twice the stage 1 current (6.02 against 6.05 over 12 seeds, runs/detmc/frontend_12_ss_hot.txt) and stage 2 at 1.2 times the gain (the window and the span of the two figures grow alike, runs/detmc/gain_12_ss_hot.txt) were also tried; an offset-cancelled stage 2 is not built.
 
 ## Model per setting
 
@@ -139,7 +139,7 @@ model (`make model`, records in `runs/model/`). The records are all recorded in 
 
 Each corner's testmode run on the extracted core logs DET, HLO and HHI at every strobe. Strobes 1 to 4
 are codes 0 to 3, and strobes 5 to 7 are the bank units. The judged step is the step from the held
-level that the comparators see. Records in `runs/testmode/extracted/`, from `signoff sim signoff/twiga.toml testmode --corner C`, all changed since commit 6adc747 of 2026-12-25.
+level that the comparators see. Records in `runs/testmode/extracted/`, from `signoff sim signoff/twiga.toml testmode --corner C`, all recorded in commit 7691974 of 2026-12-25.
 
 | Corner | DET, code 0 (V) | DET, code 3 (V) | Least setting step (mV) | Least judged step (mV) | Largest judged step (mV) | seq_pass |
 |---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ level that the comparators see. Records in `runs/testmode/extracted/`, from `sig
 
 ## Test coverage
 
-The faults that the test is meant to catch, each run once through the testmode sequence at ss_hot by `make coverage` (recorded in commit 69a7297 of 2026-12-25, tree b1b6199). A fault is caught when seq_pass is 0 while the fault-free run on the same netlists passes. Rows marked schematic core
+The faults that the test is meant to catch, each run once through the testmode sequence at ss_hot by `make coverage` (recorded in commit 48e26cc of 2026-12-25, tree e31fad3). A fault is caught when seq_pass is 0 while the fault-free run on the same netlists passes. Rows marked schematic core
 ran with the hand-written core, because their fault is a patch to the core's netlist. An escape is a
 fault that the test passes.
 
@@ -182,7 +182,7 @@ NF against frequency at the top setting, per corner. Python model, from `runs/mo
 
 ![Detector levels at each strobe of the test, per corner](detector.png)
 
-Detector levels at each strobe of the test, per corner. Extracted core, testmode runs in `runs/testmode/extracted/` (all changed since commit 6adc747 of 2026-12-25).
+Detector levels at each strobe of the test, per corner. Extracted core, testmode runs in `runs/testmode/extracted/` (all recorded in commit 7691974 of 2026-12-25).
 
 ![Layout of twiga_core](twiga_core_layout.png)
 
