@@ -20,8 +20,9 @@ Xpad rfin 0 pad_esd
 * tester pins: thresholds through 1 kohm, 100 MHz clock, reset, TEST
 * The thresholds sit low, where the bottom-plate switches conduct at 1.08 V and -20 C. The hold
 * node takes about 0.84 of each difference, so THLO - THREF = 3.3 mV puts the low comparison's
-* flip near a 3.1 mV step at ss_hot (benches/detmc.sp), midway between a zero step and the
-* smallest judged step (6.22 mV, ss_cold code 1); HHI sits about 100 mV above the held level.
+* flip near a 3.0 mV step at ss_hot (benches/detmc.sp, 3.04 mV over 50 seeds), midway between a
+* zero step and the smallest judged step (6.22 mV, ss_cold code 1); HHI sits 91 to 101 mV above
+* the held level over the four corners (runs/testmode/extracted).
 Vthref thref_s 0 0.1
 Vthlo thlo_s 0 0.1033
 Vthhi thhi_s 0 0.22
