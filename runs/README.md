@@ -2,8 +2,9 @@
 
 Runs that are too long for CI, or that record a failure, are kept here as the summary that the command
 printed, with the per-code lines of the run log where the summary cuts them short. The runs under
-`testmode/extracted/`, `detmc/` and `crossings/` simulate the extracted core; the others are from the
-schematic.
+`testmode/extracted/` and `crossings/` simulate the extracted core; those under `detmc/` have no core
+(the detector, bias and comparators from their schematics, OUT from a source), and the others are from
+the schematic.
 
 | File | Command | What it shows |
 |---|---|---|
@@ -29,13 +30,16 @@ schematic.
 | det/det_settle_ss_hot_before.txt | `signoff sim benches/blocks.toml det_settle --corner ss_hot` | the detector of commit 716dfc1 on the short sequence with OUT driven from recorded levels: residuals up to 101 mV |
 | det/det_settle_<corner>_unfiltered.txt | the same at ss_hot and ss_cold | the common-mode replica with the stage-2 sinks still on VBD: residuals up to 7.8 mV |
 | cmp/recovery_ss_hot_detector_c0ad708.txt | `signoff sim benches/blocks.toml cmp_recovery --corner ss_hot --schematic` | the new comparator beside the 20 uA DET buffer: 3.8 mV left between DET and HLO after a 60 mV decision, 0.15 mV of the comparator's own |
-| detmc/sample_time_ss_hot.txt | a hand-run copy of one detmc sample | 5.2 minutes a sample, and the same cost with the old comparator |
+| detmc/sample_time_ss_hot.txt | a hand-run copy of one detmc sample, and two side by side with SPARSE and KLU | 5.2 minutes a sample, the same cost with the old comparator, and KLU about 4 % faster with no noise figure |
 | logic/tt.txt | `make logic` | the sequencer bench with the new levels, the reset test and the routed flow |
 | detmc/noise_band_ss_hot.txt | the noise analysis of one detmc sample, run by hand | where the comparison noise comes from: two thirds the detector's, a third above 100 MHz |
 | cmp/band_sweep_ss_hot.txt | `signoff sim benches/blocks.toml cmp_recovery --corner ss_hot --schematic` on copies with XCB1 and naz set | the recovery against the band capacitor and the auto-zero length |
 | detmc/band_track_12_ss_hot.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 12 -j 4` | seeds 1 to 12 with the band capacitor and TRACK_CYCLES 4 beside the same seeds before |
 | detmc/ss_hot_50.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 50 -j 3` | the effective low threshold over 50 fixed seeds, all decided, with each sample's figures |
 | detmc/search_ss_hot.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot --samples 8 -j 2` and paired hand runs of both decks | the aimed search against the bisection on seeds 1 to 8: thresholds within each other's brackets, 4 to 6 trials against 10 to 12, and the time of each sample with the machine's load |
+| detmc/thlo_50_ss_hot.txt | `signoff sim signoff/twiga.toml detmc --corner ss_hot -j 4` with THLO 0.1033 V | both detmc rows over 50 seeds with the low threshold in the middle of the gap (5.41 and 1.19 mV) |
+| detmc/frontend_12_ss_hot.txt | the same with `--samples 12` on branch det-offset, and the deck's noise analysis run by hand with ZERO high and low | a quieter detector front end that leaves the upper figure where it was, and the stage 1 offset behind the spread of the healthy step |
+| detmc/gain_12_ss_hot.txt | the same on branch det-gain, and testmode at ss_cold and ff_cold | stage 2 at 1.2 times the gain: the detmc window and the span of its figures grow alike |
 | crossings/summary.txt | `make crossings` | each block's shortest bench at six crossings of the ranges; its detmc lines are from the earlier search |
 | crossings/detmc.txt | `signoff sim benches/crossings.toml detmc --corner` (the six crossings) | detmc with the bisection search, decided at every crossing |
 | crossings/detmc_aimed.txt | the same | detmc with the aimed search, decided at every crossing in 5 to 7 trials |
