@@ -475,3 +475,22 @@ Review of revision 3
        Metal5 plate (about 13.5 fF) on G.
      - Not built yet. twiga_pass is to be drawn with CB's Metal5 plate on RFIN.
      - twiga_pass's own configuration, once drawn
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - medium
+     - Documents omitted conditions: detector current with TEST low, mu below 1 at ss, 1.32 V, 85 C,
+       detmc's cancelled detector noise, transistor compression, pad and Lg, start-up ramps.
+     - Each names its condition.
+     - README, datasheet, ``signoff/pending``

@@ -54,6 +54,24 @@ def test_open_rows_carry_pending_reasons(cases):
     assert "(nf)" not in text
 
 
+def test_row_notes_are_marked_and_listed_once(cases):
+    lines = build(cases).splitlines()
+
+    marked = [line for line in lines if line.startswith("| Effective low threshold") and "(mV) (c) |" in line]
+    assert len(marked) == 2
+    assert any(line.startswith("| Bias start-up time after the supply ramp (us) (a) |") for line in lines)
+    notes = [line for line in lines if line.startswith("- (")]
+    assert [note[:6] for note in notes] == ["- (a) ", "- (b) ", "- (c) "]
+    assert lines.index(notes[0]) < lines.index("Runs:")
+
+
+def test_opening_paragraph_alone(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# TWIGA\n\nFirst paragraph,\nwrapped.\n\nSecond paragraph.\n\n```\ndiagram\n```\n")
+
+    assert datasheet.description(readme) == ("First paragraph, wrapped.", "```\ndiagram\n```")
+
+
 def test_sim_run_says_so(cases):
     text = build(cases)
     assert "1. `signoff sim signoff/twiga.toml` of" in text

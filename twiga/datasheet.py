@@ -436,17 +436,20 @@ def description(readme):
     match = re.search(r"^# TWIGA\n\n(.*?)\n\n(```\n.*?\n```)", text, re.S | re.M)
     if not match:
         raise DatasheetError(f"{readme}: no opening paragraph and diagram under '# TWIGA'")
-    return " ".join(match.group(1).split()), match.group(2)
+    # the source-side paragraph after it is in the Pins table
+    return " ".join(match.group(1).split("\n\n")[0].split()), match.group(2)
 
 
 # page
 
 PINS = (
-    ("RFIN", "input", "RF input, through the off-chip coil Lg from the 50 ohm source"),
+    ("RFIN", "input", "RF input, through the off-chip coil Lg (2.516 nH, Q 10) from the 50 ohm source. Every figure "
+                      "is taken with 60 fF of pad and ESD capacitance at RFIN."),
     ("OUT", "output", "RF output to the mixer gate, DC level VDD less the drop on RD"),
     ("S2, S1, S0", "input", "Steering lines, thermometer coded; a high S_k dumps segment k"),
     ("B2, B1, B0", "input", "Feedback bank lines; a high B_k adds bank unit k"),
-    ("TEST", "input", "Test mode; low turns the detector and comparators off"),
+    ("TEST", "input", "Test mode. Low stops the test sequence; the detector keeps running and each comparator keeps "
+                      "its bias branch."),
     ("ZERO, TRK, AZ, STRB", "input", "Test-mode phases from the sequencer (zero level, track, auto-zero, strobe)"),
     ("THREF, THLO, THHI", "input", "Tester thresholds, used only as differences, below VDD - 0.6 V"),
     ("CLO, CHI", "output", "Comparator decisions, DET against HLO and HHI"),
@@ -469,7 +472,17 @@ through 1 kohm each.
 
 Every comparison is a difference taken through the same follower, so the detector's static offset and its
 corner shift cancel. The comparators are auto-zeroed one clock before each hold, so what remains is their
-residual offset and the hold pedestal, which the project's detmc rows bound."""
+residual offset, the hold pedestal and the detector's own noise between the hold and the strobe. detmc takes
+its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures are
+optimistic, and with that noise counted the lower detmc row is missed as well."""
+
+ROW_NOTES = (
+    (("detmc_thr_above_zero", "detmc_thr_below_step"),
+     "detmc takes its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures "
+     "are optimistic, and with that noise counted the lower detmc row is missed as well."),
+    (("p1db_low",), "At the lowest setting a transistor transient compresses about 3 dB earlier."),
+    (("startup_time",), "The start-up time is taken after supply ramps of 1 us and 100 us."),
+)
 
 
 def cell(value, row):
@@ -491,10 +504,11 @@ def worst_at(row, entries, corner):
 
 
 def results_table(runs, configs, pending):
-    """Result lines per row and corner, and the rows that are not met or not run with their reasons."""
+    """Result lines per row and corner, the notes marked beside rows, and the rows that are not met or not run
+    with their reasons."""
     lines = ["| Row | Specification | " + " | ".join(CORNERS) + " | Netlist | Run | Status |",
              "|---" * (len(CORNERS) + 5) + "|"]
-    open_rows = []
+    open_rows, marks, notes = [], {}, []
     for tag, config in enumerate(CONFIGS, start=1):
         rows, benches = configs[config]
         run = runs[config]
@@ -512,7 +526,14 @@ def results_table(runs, configs, pending):
             else:
                 netlist, shown = "", [""] * len(CORNERS)
             unit = f" ({row.unit})" if row.unit else ""
-            lines.append(f"| {row.about}{unit} | {limit} | " + " | ".join(shown)
+            mark = ""
+            for index, (names, note) in enumerate(ROW_NOTES):
+                if row.name in names:
+                    if index not in marks:
+                        marks[index] = chr(ord("a") + len(marks))
+                        notes.append(f"- ({marks[index]}) {note}")
+                    mark = f" ({marks[index]})"
+            lines.append(f"| {row.about}{unit}{mark} | {limit} | " + " | ".join(shown)
                          + f" | {netlist} | {tag if entries else ''} | {status} |")
             if not entries or not status.startswith("met"):
                 reason = pending_reason(pending, row) or (
@@ -520,7 +541,7 @@ def results_table(runs, configs, pending):
                     "its bench was not part of the signoff sim" if row.about not in run.statuses else
                     "no reason is listed in signoff/pending")
                 open_rows.append(f"- {row.about} ({row.name}), {status}: {reason}.")
-    return lines, open_rows
+    return lines, notes, open_rows
 
 
 def model_table(model):
@@ -555,7 +576,7 @@ def coverage_table(found):
 
 def page(runs, configs, pending, model, testmode, found, readme, model_folder, testmode_folder):
     paragraph, diagram = description(readme)
-    results, open_rows = results_table(runs, configs, pending)
+    results, notes, open_rows = results_table(runs, configs, pending)
     sim_note = ("" if all(run.whole for run in runs.values()) else
                 " This copy comes from a `signoff sim` rather than a whole `signoff run`, so it is a draft."
                 " A `signoff sim` holds every row at each corner that it names, so a row meant for tt alone can read"
@@ -583,8 +604,10 @@ def page(runs, configs, pending, model, testmode, found, readme, model_folder, t
         "",
         "### Normal mode",
         "",
-        "With TEST low the detector, the comparators and the sequencer draw no current, and `twiga_ctrl` sets",
-        "the steering and bank lines from GAIN[1:0] through standard cells (sg13g2_buf_1) as below.",
+        "With TEST low the detector keeps running, so that its levels have settled when TEST rises, and each",
+        "comparator draws only its 4.8 uA bias branch (at tt). Both are counted in the supply current.",
+        "`twiga_ctrl` sets the steering and bank lines from GAIN[1:0] through standard cells (sg13g2_buf_1)",
+        "as below.",
         "",
         "| GAIN | S2 S1 S0 | B2 B1 B0 | Setting |",
         "|---|---|---|---|",
@@ -604,6 +627,10 @@ def page(runs, configs, pending, model, testmode, found, readme, model_folder, t
         "",
         *results,
         "",
+    ]
+    if notes:
+        text += ["Notes to the marked rows:", "", *notes, ""]
+    text += [
         "Runs:",
         "",
         *[f"{tag}. {runs[config].label}." for tag, config in enumerate(CONFIGS, start=1)],
@@ -615,7 +642,8 @@ def page(runs, configs, pending, model, testmode, found, readme, model_folder, t
         "## Model per setting",
         "",
         "Gain, NF and S11 at 7 GHz and the input 1 dB compression point of each setting, from the Python",
-        f"model (`make model`, records in `{show(model_folder)}/`). The records are {model_figures}, and the"
+        f"model (`make model`, records in `{show(model_folder)}/`); at the lowest setting a transistor transient"
+        f" compresses about 3 dB earlier. The records are {model_figures}, and the"
         f" first line of the tt band record reads \"{model['tt']['comment']}\".",
         "",
         *model_table(model),

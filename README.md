@@ -11,6 +11,9 @@ A production test mode checks the four settings and each bank unit from DC pins 
 85 C. The core (M1, the cascode devices, CF, the bank and the RFB branch) is drawn by
 `layout/twiga_core.py`, and every row of the specification runs on its extracted netlist.
 
+Every figure is taken with Lg of 2.516 nH (Q 10) and 60 fF of pad and ESD capacitance at RFIN. With 100 fF
+the top-setting S11 misses the specification at ss_cold.
+
 ```
                  off-chip                    twiga (analog top)
  50 ohm --- Lg (Q=10) ---+-- RFIN --[CB]--+-- G ------------+----------------+
@@ -46,7 +49,7 @@ schematic (hand-written netlists with junction areas). The test-mode runs are re
 | Detector difference between adjacent settings (mV) | at least 5 | 14.5 | 10.7 | 14.3 | 17.9 |
 | Test sequencer passes | 1 | 1 | 1 | 1 | 1 |
 | Smallest judged step (mV, `runs/testmode/extracted/`) | | 8.0 | 8.0 | 6.2 | 9.1 |
-| Start-up time after the supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Start-up time after a 1 us or 100 us supply ramp (us) | at most 5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | Core current after start-up (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 |
 | Supply current, TEST low (mA) | at most 5.5 at tt | 2.35 |  |  |  |
 | Share of 50 mismatch samples meeting the gain and NF rows | at least 0.95 at ss_hot | | 1.00 | | |
@@ -69,7 +72,9 @@ TOP_WAIT 4 and LEVEL_WAIT 2 cycles of 10 ns, so DONE rises 736 ns after TEST. Th
 is 6.22 mV (ss_cold, code 1, `runs/testmode/extracted/testmode_ss_cold.txt`), and the upper detmc
 limit is that step less 1 mV, rounded down to 5.2 mV. The tester sets THLO - THREF to 3.3 mV, which
 puts the effective low threshold at 3.04 mV on average over 50 samples at ss_hot, midway between a
-zero step and that step (`runs/detmc/thlo_50_ss_hot.txt`). The tester integrates
+zero step and that step (`runs/detmc/thlo_50_ss_hot.txt`). detmc takes its noise with the hold tracking
+DET, which cancels the detector's noise, so both detmc figures are optimistic, and with that noise counted
+the lower detmc row is missed as well. The tester integrates
 with the trapezoidal rule at a 10 ps step limit (doc/design_notes.md).
 Against runs with every phase four times longer at the four corners, code 3's steering step reads
 6.5, 3.1, 16.6 and 6.3 mV low at tt, ss_hot, ss_cold and ff_cold, and the bank steps 0.2 to 1.3 mV low
@@ -94,15 +99,17 @@ extracted wiring is 23.4 fF on OUT (budget 25 fF) and 16.6 fF on G (budget 15 fF
 is simulated as a device of its own (doc/design_notes.md). The layout is shown in
 `doc/twiga_core_layout.png`.
 
-The crossings of the ranges are recorded in `runs/crossings/`. One test-only bank state at ff_hot_wcs gives mu of 0.980 there, and
-detmc decides at all six crossings.
+The crossings of the ranges are recorded in `runs/crossings/`. One test-only bank state (S = 000, B = 100)
+falls below a mu of 1 at two crossings: 0.980 at ff_hot_wcs, and below 1 at ss, 1.32 V, 85 C with wcs
+passives, which the crossings run does not cover. detmc decides at all six crossings.
 
 The model rows come from `make model` (`runs/model/summary.txt`), which runs the model bench at the
 four corners. `twiga/model.py` simulates a lone M1 finger, the cascode fingers, the junctions of the
 extracted core and the passives at the corner's node voltages, sums the wiring per net from the
 extracted netlist and solves the nodal model with no trim. It gives 13.42 dB of top-setting gain at tt
-against 13.22 dB from the rf deck, and NF 3.20 dB against 3.46 dB from `.noise`. The lowest setting
-compresses at -8.6 dBm at tt and -10.1 dBm at worst (ss_cold). The top setting at ss_hot compresses at
+against 13.22 dB from the rf deck, and NF 3.20 dB against 3.46 dB from `.noise`. In the model the lowest
+setting compresses at -8.6 dBm at tt and -10.1 dBm at worst (ss_cold); a transistor transient compresses
+about 3 dB earlier. The top setting at ss_hot compresses at
 -14.2 dBm, where OUT runs out of headroom. The attempts are in `runs/model/attempts.md`.
 
 The sequencer rows come from `make logic` (`runs/logic/tt.txt`). The bench drives twiga_ctrl with a

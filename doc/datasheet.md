@@ -23,11 +23,11 @@ TWIGA is a 7 GHz capacitive-feedback low-noise amplifier on IHP SG13G2 for the r
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | input | RF input, through the off-chip coil Lg from the 50 ohm source |
+| RFIN | input | RF input, through the off-chip coil Lg (2.516 nH, Q 10) from the 50 ohm source. Every figure is taken with 60 fF of pad and ESD capacitance at RFIN. |
 | OUT | output | RF output to the mixer gate, DC level VDD less the drop on RD |
 | S2, S1, S0 | input | Steering lines, thermometer coded; a high S_k dumps segment k |
 | B2, B1, B0 | input | Feedback bank lines; a high B_k adds bank unit k |
-| TEST | input | Test mode; low turns the detector and comparators off |
+| TEST | input | Test mode. Low stops the test sequence; the detector keeps running and each comparator keeps its bias branch. |
 | ZERO, TRK, AZ, STRB | input | Test-mode phases from the sequencer (zero level, track, auto-zero, strobe) |
 | THREF, THLO, THHI | input | Tester thresholds, used only as differences, below VDD - 0.6 V |
 | CLO, CHI | output | Comparator decisions, DET against HLO and HHI |
@@ -37,8 +37,10 @@ TWIGA is a 7 GHz capacitive-feedback low-noise amplifier on IHP SG13G2 for the r
 
 ### Normal mode
 
-With TEST low the detector, the comparators and the sequencer draw no current, and `twiga_ctrl` sets
-the steering and bank lines from GAIN[1:0] through standard cells (sg13g2_buf_1) as below.
+With TEST low the detector keeps running, so that its levels have settled when TEST rises, and each
+comparator draws only its 4.8 uA bias branch (at tt). Both are counted in the supply current.
+`twiga_ctrl` sets the steering and bank lines from GAIN[1:0] through standard cells (sg13g2_buf_1)
+as below.
 
 | GAIN | S2 S1 S0 | B2 B1 B0 | Setting |
 |---|---|---|---|
@@ -62,7 +64,9 @@ through 1 kohm each.
 
 Every comparison is a difference taken through the same follower, so the detector's static offset and its
 corner shift cancel. The comparators are auto-zeroed one clock before each hold, so what remains is their
-residual offset and the hold pedestal, which the project's detmc rows bound.
+residual offset, the hold pedestal and the detector's own noise between the hold and the strobe. detmc takes
+its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures are
+optimistic, and with that noise counted the lower detmc row is missed as well.
 
 ## Results
 
@@ -87,10 +91,10 @@ block with no layout, which in twiga.toml is every block but the core.
 | Share of mismatch samples meeting gain_top and nf at ss_hot | at least 0.95 at ss_hot |  | 1 |  |  | extracted core | 1 | met on the schematic |
 | Supply current with TEST low (mA) | at most 5.5 at tt | 2.35 |  |  |  | extracted core | 1 | met on the schematic |
 | Least stability factor mu, 0.05 to 30 GHz, every setting | at least 1 | 1.07 | 1.05 | 1.13 | 1.14 | extracted core | 1 | met on the schematic |
-| Bias start-up time after the supply ramp (us) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | extracted core | 1 | met on the schematic |
+| Bias start-up time after the supply ramp (us) (a) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | extracted core | 1 | met on the schematic |
 | Core current at the end of the start-up run (mA) | at least 0.5 | 2.03 | 2.03 | 1.35 | 2.08 | extracted core | 1 | met on the schematic |
 | Model against transistors, top-setting gain at 7 GHz (dB) | at most 0.5 | 0.20 | 0.20 | 0.19 | 0.20 | model | 1 | met on the schematic |
-| Input 1 dB compression, lowest setting, from the model (stretch) (dBm) | at least -15 | -8.55 | -8.56 | -10.14 | -9.63 | model | 1 | met on the schematic (stretch) |
+| Input 1 dB compression, lowest setting, from the model (stretch) (dBm) (b) | at least -15 | -8.55 | -8.56 | -10.14 | -9.63 | model | 1 | met on the schematic (stretch) |
 | Self-checking sequencer bench, failures | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
 | Icarus reset test, unknown outputs | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
 | Routed sequencer, DRC and routing violations | at most 0 at tt | 0 |  |  |  | RTL | 1 | met |
@@ -98,9 +102,15 @@ block with no layout, which in twiga.toml is every block but the core.
 | Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 at tt | 0.09 |  |  |  | RTL | 1 | met |
 | Test sequencer fails (0) with steering line S0 stuck high | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
 | Test sequencer fails (0) with bank line B0 stuck low | at most 0 at ss_hot |  | 0 |  |  | extracted core | 1 | met on the schematic |
-| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) | at least 1 at ss_hot |  | 1.19 |  |  | schematic | 1 | met on the schematic |
-| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) | at most 5.2 at ss_hot |  | 5.41 |  |  | schematic | 1 | missed on the schematic |
+| Effective low threshold less 3 sigma of noise, mean less 3 sigma over 50 mismatch samples, at least 1 mV above a zero step (mV) (c) | at least 1 at ss_hot |  | 1.19 |  |  | schematic | 1 | met on the schematic |
+| Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (c) | at most 5.2 at ss_hot |  | 5.41 |  |  | schematic | 1 | missed on the schematic |
 | Core voltage gain OUT/G at 7 GHz, top code, RD and mixer load, extracted core (dB) | at least 3 | 5.03 | 4.09 | 3.21 | 5.35 | extracted core | 2 | met |
+
+Notes to the marked rows:
+
+- (a) The start-up time is taken after supply ramps of 1 us and 100 us.
+- (b) At the lowest setting a transistor transient compresses about 3 dB earlier.
+- (c) detmc takes its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures are optimistic, and with that noise counted the lower detmc row is missed as well.
 
 Runs:
 
@@ -109,12 +119,12 @@ Runs:
 
 Rows that are not met or were not run, with the reasons from `signoff/pending`:
 
-- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 5.41 mV (mean plus 3 sigma over 50 samples at ss_hot, runs/detmc/thlo_50_ss_hot.txt) against 5.2 mV, from 6.64 mV with the first faster comparator; two thirds of the noise power is the detector's (runs/detmc/noise_band_ss_hot.txt) and the noise estimate varies by almost a factor of two between samples, with the healthy step, because the stage 1 offset takes XGB towards triode at the zero level (runs/detmc/frontend_12_ss_hot.txt); the attempts are the faster comparator (6.64), XCB1 with TRACK_CYCLES 4 (6.03 over 50, runs/detmc/ss_hot_50.txt), and the low threshold moved back to the middle of the gap, THLO - THREF 3.3 mV (5.41, with the lower row at 1.19 against 1); a detector front end at twice the stage 1 current (6.02 against 6.05 over 12 seeds, runs/detmc/frontend_12_ss_hot.txt) and stage 2 at 1.2 times the gain (the window and the span of the two figures grow alike, runs/detmc/gain_12_ss_hot.txt) were also tried; an offset-cancelled stage 2 is not built.
+- Effective low threshold plus 3 sigma of noise, mean plus 3 sigma over 50 mismatch samples, at least 1 mV below the smallest judged step (mV) (detmc_thr_below_step), missed on the schematic: 5.41 mV (mean plus 3 sigma over 50 samples at ss_hot, runs/detmc/thlo_50_ss_hot.txt) against 5.2 mV, from 6.64 mV with the first faster comparator; two thirds of the noise power is the detector's (runs/detmc/noise_band_ss_hot.txt) and the noise estimate varies by almost a factor of two between samples, with the healthy step, which follows the stage 1 offset: on the five seeds whose operating point was read, the smallest steps come where XGB has the least drain headroom at the zero level (runs/detmc/frontend_12_ss_hot.txt); the attempts are the faster comparator (6.64), XCB1 with TRACK_CYCLES 4 (6.03 over 50, runs/detmc/ss_hot_50.txt), and the low threshold moved back to the middle of the gap, THLO - THREF 3.3 mV (5.41, with the lower row at 1.19 against 1); a detector front end at twice the stage 1 current (6.02 against 6.05 over 12 seeds, runs/detmc/frontend_12_ss_hot.txt) and stage 2 at 1.2 times the gain (the window and the span of the two figures grow alike, runs/detmc/gain_12_ss_hot.txt) were also tried; an offset-cancelled stage 2 is not built; detmc's noise is taken with the hold tracking DET, which cancels the detector's own noise between the hold and the strobe, so this figure is optimistic.
 
 ## Model per setting
 
 Gain, NF and S11 at 7 GHz and the input 1 dB compression point of each setting, from the Python
-model (`make model`, records in `runs/model/`). The records are all recorded in commit 77821b9 of 2026-12-24, and the first line of the tt band record reads "generated by python3 -m twiga.model at tt (model bench)".
+model (`make model`, records in `runs/model/`); at the lowest setting a transistor transient compresses about 3 dB earlier. The records are all recorded in commit 77821b9 of 2026-12-24, and the first line of the tt band record reads "generated by python3 -m twiga.model at tt (model bench)".
 
 | Corner | Code | Gain (dB) | NF (dB) | S11 (dB) | Input P1dB (dBm) |
 |---|---|---|---|---|---|
