@@ -65,6 +65,12 @@ def test_row_notes_are_marked_and_listed_once(cases):
     assert lines.index(notes[0]) < lines.index("Runs:")
 
 
+def test_note_without_its_row_fails(cases, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROW_NOTES", datasheet.ROW_NOTES + ((("nokit_row",), "A note."),))
+    with pytest.raises(DatasheetError, match="a note names no row .*: nokit_row"):
+        build(cases)
+
+
 def test_opening_paragraph_alone(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("# TWIGA\n\nFirst paragraph,\nwrapped.\n\nSecond paragraph.\n\n```\ndiagram\n```\n")

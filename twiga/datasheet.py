@@ -436,7 +436,7 @@ def description(readme):
     match = re.search(r"^# TWIGA\n\n(.*?)\n\n(```\n.*?\n```)", text, re.S | re.M)
     if not match:
         raise DatasheetError(f"{readme}: no opening paragraph and diagram under '# TWIGA'")
-    # the source-side paragraph after it is in the Pins table
+    # first paragraph only
     return " ".join(match.group(1).split("\n\n")[0].split()), match.group(2)
 
 
@@ -458,7 +458,11 @@ PINS = (
 DECODER = (("3", "000", "000", "top"), ("2", "001", "001", "top - 3 dB"),
            ("1", "011", "011", "top - 6 dB"), ("0", "111", "111", "top - 9 dB"))
 
-TEST_MODE = """\
+DETMC_NOISE = ("detmc takes its noise with the hold tracking DET, which cancels the detector's noise, so both detmc "
+               "figures are optimistic, and with that noise counted the lower detmc row is missed as well.")
+TRANSIENT_COMPRESSION = "a transistor transient compresses about 3 dB earlier."
+
+TEST_MODE = f"""\
 With TEST high the tester applies a -25 dBm tone at 7 GHz and a 100 MHz clock, and `twiga_ctrl` runs once
 from reset. It first ties the main follower's input to the replica (ZERO) and holds that no-signal level
 on the hold capacitors, whose bottom plates then move from THREF to THLO and THHI. For each code from 0 up
@@ -472,15 +476,12 @@ through 1 kohm each.
 
 Every comparison is a difference taken through the same follower, so the detector's static offset and its
 corner shift cancel. The comparators are auto-zeroed one clock before each hold, so what remains is their
-residual offset, the hold pedestal and the detector's own noise between the hold and the strobe. detmc takes
-its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures are
-optimistic, and with that noise counted the lower detmc row is missed as well."""
+residual offset, the hold pedestal and the detector's own noise between the hold and the strobe.
+{DETMC_NOISE}"""
 
 ROW_NOTES = (
-    (("detmc_thr_above_zero", "detmc_thr_below_step"),
-     "detmc takes its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures "
-     "are optimistic, and with that noise counted the lower detmc row is missed as well."),
-    (("p1db_low",), "At the lowest setting a transistor transient compresses about 3 dB earlier."),
+    (("detmc_thr_above_zero", "detmc_thr_below_step"), DETMC_NOISE),
+    (("p1db_low",), f"At the lowest setting {TRANSIENT_COMPRESSION}"),
     (("startup_time",), "The start-up time is taken after supply ramps of 1 us and 100 us."),
 )
 
@@ -532,7 +533,7 @@ def results_table(runs, configs, pending):
                     if index not in marks:
                         marks[index] = chr(ord("a") + len(marks))
                         notes.append(f"- ({marks[index]}) {note}")
-                    mark = f" ({marks[index]})"
+                    mark += f" ({marks[index]})"
             lines.append(f"| {row.about}{unit}{mark} | {limit} | " + " | ".join(shown)
                          + f" | {netlist} | {tag if entries else ''} | {status} |")
             if not entries or not status.startswith("met"):
@@ -541,6 +542,9 @@ def results_table(runs, configs, pending):
                     "its bench was not part of the signoff sim" if row.about not in run.statuses else
                     "no reason is listed in signoff/pending")
                 open_rows.append(f"- {row.about} ({row.name}), {status}: {reason}.")
+    unmarked = [names for index, (names, _) in enumerate(ROW_NOTES) if index not in marks]
+    if unmarked:
+        raise DatasheetError(f"a note names no row of {', '.join(CONFIGS)}: {', '.join(unmarked[0])}")
     return lines, notes, open_rows
 
 
@@ -642,8 +646,8 @@ def page(runs, configs, pending, model, testmode, found, readme, model_folder, t
         "## Model per setting",
         "",
         "Gain, NF and S11 at 7 GHz and the input 1 dB compression point of each setting, from the Python",
-        f"model (`make model`, records in `{show(model_folder)}/`); at the lowest setting a transistor transient"
-        f" compresses about 3 dB earlier. The records are {model_figures}, and the"
+        f"model (`make model`, records in `{show(model_folder)}/`); at the lowest setting {TRANSIENT_COMPRESSION}"
+        f" The records are {model_figures}, and the"
         f" first line of the tt band record reads \"{model['tt']['comment']}\".",
         "",
         *model_table(model),

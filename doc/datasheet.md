@@ -64,9 +64,8 @@ through 1 kohm each.
 
 Every comparison is a difference taken through the same follower, so the detector's static offset and its
 corner shift cancel. The comparators are auto-zeroed one clock before each hold, so what remains is their
-residual offset, the hold pedestal and the detector's own noise between the hold and the strobe. detmc takes
-its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures are
-optimistic, and with that noise counted the lower detmc row is missed as well.
+residual offset, the hold pedestal and the detector's own noise between the hold and the strobe.
+detmc takes its noise with the hold tracking DET, which cancels the detector's noise, so both detmc figures are optimistic, and with that noise counted the lower detmc row is missed as well.
 
 ## Results
 
