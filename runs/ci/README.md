@@ -9,3 +9,4 @@
 | clean_clone_2cores_5a17866.txt | the same on commit 5a17866, beside idle cores | green (exit 0): twiga SIGNOFF OPEN with only the detmc upper row failing (5.41 mV), as pending, twiga_core SIGNOFF PASS; 97.6 minutes wall and 190.6 CPU-minutes on a machine that ran about 1.3 to 1.5 times slower than in the earlier runs (pytest 55 s against 25 and 44 s) |
 | clean_clone_2cores_ff390e4.txt | the same on commit ff390e4, beside idle cores | recorded unfinished after 52 minutes: testmode at the four corners in 10.2 to 10.8 minutes each, both stuck-line runs caught, 20 detmc samples at 77 s on average; on pace for about 74 minutes |
 | clean_clone_2cores_738a8c4.txt | the same on commit 738a8c4, beside idle cores | green (exit 0): twiga SIGNOFF OPEN with only the detmc upper row failing (5.41 mV), as pending, twiga_core SIGNOFF PASS; 45.2 minutes wall and 89.0 CPU-minutes on a machine about two to three times faster than that of 5a17866 (pytest 18.7 s, testmode about 6 minutes a corner), with no reference run beside it |
+| clean_clone_2cores_8c5398b.txt | the same on commit 8c5398b, beside idle cores, cloned into a temporary folder | green (exit 0): twiga SIGNOFF OPEN with only the detmc upper row failing (5.41 mV), as pending, twiga_core SIGNOFF PASS; 43.7 minutes wall and 85.7 CPU-minutes on the machine of 738a8c4, with no reference run beside it |
